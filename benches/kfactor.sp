@@ -1,0 +1,68 @@
+napstak small-signal stability at the calibrated bias
+
+* The macro calibrates in a transient. A second copy of its analog blocks is
+* then set to the code found and measured in an S-parameter run, since an
+* AC analysis starts from its own operating point and not from a transient.
+.param fin=2.45e9 rf_amplitude=0 rf_start=1
+.include $ROOT/benches/board/testbed.spice
+vvpa vpa 0 {vdd}
+vvcore vcore 0 {vcore}
+
+* ANALOG COPY AT A FIXED CODE
+xstack_s rf_out_s rf_in_s vb1_s vb2_s vb3_s vb4_s vpa 0 pa_stack
+xgates_s vpa 0 vb2_s vb3_s vb4_s gate_bias
+xdac_s vcore 0 ibias_s d0_s d1_s d2_s d3_s d4_s d5_s half_s vb1_s bias_dac
+xreplica_s vcore vpa 0 vb1_s vb2_s iref_s sense_s ref_s replica
+xcurrents_s iref_s ibias_s bias_currents
+cw_vb1_s vb1_s 0 40f
+cw_vb2_s vb2_s 0 40f
+vd0 d0_s 0 0
+vd1 d1_s 0 0
+vd2 d2_s 0 0
+vd3 d3_s 0 0
+vd4 d4_s 0 0
+vd5 d5_s 0 0
+vhalf half_s 0 0
+
+* PORTS
+vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
+xmatch_s port1 rf_in_s input_match
+xout_s rf_out_s vpa port2 output_network
+vport2 port2 0 dc 0 ac 1 portnum 2 z0 50
+
+.control
+set num_threads=1
+save v(vcore) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran 5n 10u
+
+meas tran core_v find v(vcore) at=10u
+meas tran done_v find v(done) at=10u
+if done_v lt core_v/2
+  echo "calibration did not finish"
+  quit
+end
+let code = 0
+let weight = 32
+foreach index 5 4 3 2 1 0
+  meas tran level find v(code$index) at=10u
+  let high = level gt core_v/2
+  let code = code + weight*high
+  let drive = high*core_v
+  alter vd$index = $&drive
+  let weight = weight/2
+end
+let drive = core_v
+alter vhalf = $&drive
+set carried_code = "$&code"
+
+save all
+sp dec 40 0.1g 10g
+let delta = s_1_1*s_2_2 - s_1_2*s_2_1
+let k_factor = (1 - abs(s_1_1)^2 - abs(s_2_2)^2 + abs(delta)^2)/(2*abs(s_1_2*s_2_1))
+let k_min = vecmin(k_factor)
+let gain_db = vecmax(db(s_2_1))
+echo "k_min = $&k_min"
+echo "s21_max_db = $&gain_db"
+echo "code = $carried_code"
+.endc
+.end

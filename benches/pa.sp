@@ -1,0 +1,136 @@
+napstak calibration, then RF at fin
+
+.param fin=2.45e9 rf_amplitude=1.262 rf_start=9.2u
+.include $ROOT/benches/board/testbed.spice
+vvpa vpa 0 {vdd}
+vvcore vcore 0 {vcore}
+
+* Breakpoints every 4 ps from the RF start hold the step there, while the
+* calibration before it runs at coarse steps.
+vtick tick 0 pulse(0 1 {rf_start} 4p 4p 0 8p)
+rtick tick 0 1k
+
+* THIRD-HARMONIC LOAD
+* A copy of the output network with M4's output capacitance (0.39 pF at the
+* operating point) gives the impedance at M4's intrinsic drain.
+xout_z drain_z vpa_z load_z output_network
+vpa_z vpa_z 0 0
+rload_z load_z 0 50
+cout_z drain_z 0 0.39p
+iz 0 drain_z dc 0 ac 1
+
+.control
+set num_threads=1
+save v(load) i(vchoke) v(vpa) i(vvpa) v(vcore) i(vvcore) v(fin_value) v(rf_start_value) v(drain_z)
++ v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(xtop.xstack.g1) v(xtop.xstack.g2) v(xtop.xstack.g3) v(xtop.xstack.g4)
++ v(xtop.xstack.n1) v(xtop.xstack.n2) v(xtop.xstack.n3) v(xtop.xstack.d4)
++ v(xtop.xstack.pw1) v(xtop.xstack.dnw1) v(xtop.xstack.dnw2) v(xtop.xstack.dnw3) v(xtop.xstack.dnw4)
+tran 5n 9.45u
+
+* WINDOWS
+* Two windows of 20 whole periods end the run; the later one is reported.
+meas tran f0 find v(fin_value) at=1u
+meas tran t_rf find v(rf_start_value) at=1u
+let t_end = 9.45e-6
+let window = 20/f0
+let t_mid = t_end - window
+let t_begin = t_end - 2*window
+
+* FUNDAMENTAL INTO THE LOAD
+let phase = 2*pi*f0*time
+let v_cos = v(load)*cos(phase)
+let v_sin = v(load)*sin(phase)
+meas tran cos_early integ v_cos from=$&t_begin to=$&t_mid
+meas tran sin_early integ v_sin from=$&t_begin to=$&t_mid
+meas tran cos_late integ v_cos from=$&t_mid to=$&t_end
+meas tran sin_late integ v_sin from=$&t_mid to=$&t_end
+let p_early = ((2*cos_early/window)^2 + (2*sin_early/window)^2)/100
+let p_late = ((2*cos_late/window)^2 + (2*sin_late/window)^2)/100
+let pout_dbm = 10*log10(p_late/1e-3)
+let settle_db = abs(10*log10(p_late/p_early))
+
+* SUPPLIES
+let p_vpa = -v(vpa)*i(vvpa)
+let p_vcore = -v(vcore)*i(vvcore)
+let p_drain = v(vpa)*i(vchoke)
+meas tran pa_avg avg p_vpa from=$&t_mid to=$&t_end
+meas tran core_avg avg p_vcore from=$&t_mid to=$&t_end
+meas tran drain_avg avg p_drain from=$&t_mid to=$&t_end
+let psupply_mw = (pa_avg + core_avg)*1e3
+let de_pct = 100*p_late/drain_avg
+
+* DEVICE STRESS
+* Peaks over the whole RF part of the run, settling included.
+let vds1 = v(xtop.xstack.n1)
+let vds2 = v(xtop.xstack.n2) - v(xtop.xstack.n1)
+let vds3 = v(xtop.xstack.n3) - v(xtop.xstack.n2)
+let vds4 = v(xtop.xstack.d4) - v(xtop.xstack.n3)
+let vgd1 = v(xtop.xstack.g1) - v(xtop.xstack.n1)
+let vgd2 = v(xtop.xstack.g2) - v(xtop.xstack.n2)
+let vgd3 = v(xtop.xstack.g3) - v(xtop.xstack.n3)
+let vgd4 = v(xtop.xstack.g4) - v(xtop.xstack.d4)
+let vds_peak_v = 0
+let vgd_peak_v = 0
+foreach k 1 2 3 4
+  meas tran vds_high max vds$k from=$&t_rf to=$&t_end
+  meas tran vds_low min vds$k from=$&t_rf to=$&t_end
+  meas tran vgd_high max vgd$k from=$&t_rf to=$&t_end
+  meas tran vgd_low min vgd$k from=$&t_rf to=$&t_end
+  let vds_peak = max(abs(vds_high), abs(vds_low))
+  let vgd_peak = max(abs(vgd_high), abs(vgd_low))
+  echo "vds{$k}_peak_v = $&vds_peak"
+  echo "vgd{$k}_peak_v = $&vgd_peak"
+  let vds_peak_v = max(vds_peak_v, vds_peak)
+  let vgd_peak_v = max(vgd_peak_v, vgd_peak)
+end
+
+* BOTTOM GATE
+meas tran g1_high max v(xtop.xstack.g1) from=$&t_mid to=$&t_end
+meas tran g1_low min v(xtop.xstack.g1) from=$&t_mid to=$&t_end
+let g1_amplitude_v = (g1_high - g1_low)/2
+
+* WELLS
+* Reverse bias of every junction that is not shorted: M1's p-well to its
+* deep n-well, and each deep n-well to the substrate, over the whole run.
+let well_pw1 = v(xtop.xstack.dnw1) - v(xtop.xstack.pw1)
+meas tran well_min_pw1 min well_pw1 from=0 to=$&t_end
+let well_reverse_min_v = well_min_pw1
+foreach k 1 2 3 4
+  meas tran well_min_dnw min v(xtop.xstack.dnw$k) from=0 to=$&t_end
+  let well_reverse_min_v = min(well_reverse_min_v, well_min_dnw)
+end
+
+* FINAL CODE
+meas tran core_v find v(vcore) at=$&t_rf
+meas tran done_v find v(done) at=$&t_rf
+let code = 0
+let weight = 32
+foreach bit code5 code4 code3 code2 code1 code0
+  meas tran level find v($bit) at=$&t_rf
+  let code = code + weight*(level gt core_v/2)
+  let weight = weight/2
+end
+if done_v lt core_v/2
+  echo "calibration did not finish before the RF start"
+  quit
+end
+
+echo "pout_dbm = $&pout_dbm"
+echo "de_pct = $&de_pct"
+echo "psupply_mw = $&psupply_mw"
+echo "vds_peak_v = $&vds_peak_v"
+echo "vgd_peak_v = $&vgd_peak_v"
+echo "g1_amplitude_v = $&g1_amplitude_v"
+echo "well_reverse_min_v = $&well_reverse_min_v"
+echo "settle_db = $&settle_db"
+echo "code = $&code"
+
+let f3 = 3*f0
+ac lin 1 $&f3 $&f3
+let z3_real = real(v(drain_z))
+let z3_imag = imag(v(drain_z))
+echo "z3_real_ohm = $&z3_real"
+echo "z3_imag_ohm = $&z3_imag"
+.endc
+.end

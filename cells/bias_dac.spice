@@ -1,0 +1,60 @@
+.subckt bias_dac vcore vss ibias d0 d1 d2 d3 d4 d5 half vb1
+
+* MIRROR
+* Junction areas and perimeters are first estimates, 0.29 w and 2 (w + 0.58 nf).
+XMREF ibias ibias vcore vcore sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=4 mult=4   $ 4 units, so one unit carries ibias/4
+C_pgate ibias vss 30f   $ wire estimate
+
+* DATA INVERTERS
+XId0n d0_n d0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=2.46 ps=2.46   $ minimum logic inverter
+XId0p d0_n d0 vcore vcore sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.76 ps=3.76   $ twice the nfet
+XId1n d1_n d1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=2.46 ps=2.46   $ minimum logic inverter
+XId1p d1_n d1 vcore vcore sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.76 ps=3.76   $ twice the nfet
+XId2n d2_n d2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=2.46 ps=2.46   $ minimum logic inverter
+XId2p d2_n d2 vcore vcore sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.76 ps=3.76   $ twice the nfet
+XId3n d3_n d3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=2.46 ps=2.46   $ minimum logic inverter
+XId3p d3_n d3 vcore vcore sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.76 ps=3.76   $ twice the nfet
+XId4n d4_n d4 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=2.46 ps=2.46   $ minimum logic inverter
+XId4p d4_n d4 vcore vcore sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.76 ps=3.76   $ twice the nfet
+XId5n d5_n d5 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=2.46 ps=2.46   $ minimum logic inverter
+XId5p d5_n d5 vcore vcore sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.76 ps=3.76   $ twice the nfet
+XIhalfn half_n half vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=2.46 ps=2.46   $ minimum logic inverter
+XIhalfp half_n half vcore vcore sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.76 ps=3.76   $ twice the nfet
+
+* BINARY CELLS
+* Each cell steers its current to vb1 or to vss, so the sources never turn off and the mirror gate is not kicked by a code change.
+* mult repeats m on every arrayed device because the kit scales its mismatch by mult alone.
+XS0 t0 ibias vcore vcore sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ 1 unit
+XON0 vb1 d0_n t0 vcore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16   $ steering pair, same density as the unit
+XOFF0 vss d0 t0 vcore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+XS1 t1 ibias vcore vcore sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=2 mult=2   $ 2 units
+XON1 vb1 d1_n t1 vcore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 m=2 mult=2   $ steering pair, same density as the unit
+XOFF1 vss d1 t1 vcore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 m=2 mult=2
+XS2 t2 ibias vcore vcore sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=4 mult=4   $ 4 units
+XON2 vb1 d2_n t2 vcore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 m=4 mult=4   $ steering pair, same density as the unit
+XOFF2 vss d2 t2 vcore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 m=4 mult=4
+XS3 t3 ibias vcore vcore sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=8 mult=8   $ 8 units
+XON3 vb1 d3_n t3 vcore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 m=8 mult=8   $ steering pair, same density as the unit
+XOFF3 vss d3 t3 vcore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 m=8 mult=8
+XS4 t4 ibias vcore vcore sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=16 mult=16   $ 16 units
+XON4 vb1 d4_n t4 vcore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 m=16 mult=16   $ steering pair, same density as the unit
+XOFF4 vss d4 t4 vcore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 m=16 mult=16
+XS5 t5 ibias vcore vcore sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=32 mult=32   $ 32 units
+XON5 vb1 d5_n t5 vcore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 m=32 mult=32   $ steering pair, same density as the unit
+XOFF5 vss d5 t5 vcore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 m=32 mult=32
+
+* HALF CELL
+XSH1 th1 ibias vcore vcore sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ two units in series for half the current
+XSH2 th ibias th1 vcore sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XONH vb1 half_n th vcore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+XOFFH vss half th vcore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+
+* OFFSET CELL
+XSO to ibias vcore vcore sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=4 mult=4   $ sets code 0 at 4 units
+XONO vb1 vss to vcore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 m=4 mult=4   $ always on, matches the switch drop
+
+* OUTPUT LOAD
+XRL vb1 dgate vss sky130_fd_pr__res_high_po w=2 l=5.6   $ level shift above the diode
+XMD dgate dgate vss vss sky130_fd_pr__nfet_01v8 w=32 nf=8 l=0.25 ad=9.28 as=9.28 pd=73.3 ps=73.3   $ M1's finger and L at a quarter of its density
+C_vb1 vb1 vss 100f   $ wire estimate
+.ends

@@ -1,0 +1,19 @@
+.subckt gate_bias vpa vss vb2 vb3 vb4
+
+* DIVIDER
+XRA vpa vb4 vss sky130_fd_pr__res_high_po_0p35 l=3.6 $ top tap near 0.97 vpa
+XRB vb4 vb3 vss sky130_fd_pr__res_high_po_0p35 l=33.4
+XRC vb3 vb2 vss sky130_fd_pr__res_high_po_0p35 l=33.1
+XRD vb2 vss vss sky130_fd_pr__res_high_po_0p35 l=53.8 $ vb2 near 0.43 vpa for the replica
+
+* TAP FILTERS
+XC4 vb4 vss sky130_fd_pr__cap_mim_m3_1 w=51 l=51 $ low tap impedance, needs the largest cap for the same pole
+XC3 vb3 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC2 vb2 vss sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
+
+* WIRING
+CW2 vb2 vss 10f $ wire estimate
+CW3 vb3 vss 10f $ wire estimate
+CW4 vb4 vss 10f $ wire estimate
+
+.ends
