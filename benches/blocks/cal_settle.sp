@@ -28,7 +28,7 @@ vhalf half_s 0 0
 
 .control
 set num_threads=1
-save v(vcore) v(done) v(xtop.vb1) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(vb1_s) v(sense_s) v(ref_s) v(vcore) v(done) v(xtop.vb1) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 5n 10u
 meas tran core_v find v(vcore) at=10u
 
