@@ -9,13 +9,9 @@ vvpa vpa 0 {vdd}
 vvcore vcore 0 {vcore}
 
 * ANALOG COPY AT A FIXED CODE
-xstack_s rf_out_s rf_in_s vb1_s vb2_s vb3_s vb4_s vpa 0 pa_stack
-xgates_s vpa 0 vb2_s vb3_s vb4_s gate_bias
-xdac_s vcore 0 ibias_s d0_s d1_s d2_s d3_s d4_s d5_s half_s vb1_s bias_dac
-xreplica_s vcore vpa 0 vb1_s vb2_s iref_s sense_s ref_s replica
+xcopy rf_in_s rf_out_s vpa vcore 0 iref_s ibias_s 0 comp_s d5_s d4_s d3_s d2_s d1_s d0_s half_s
++ napstak_analog
 xcurrents_s iref_s ibias_s bias_currents
-cw_vb1_s vb1_s 0 40f
-cw_vb2_s vb2_s 0 40f
 vd0 d0_s 0 0
 vd1 d1_s 0 0
 vd2 d2_s 0 0

@@ -23,9 +23,9 @@ iz 0 drain_z dc 0 ac 1
 set num_threads=1
 save v(load) i(vchoke) v(vpa) i(vvpa) v(vcore) i(vvcore) v(fin_value) v(rf_start_value) v(drain_z)
 + v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(xtop.xstack.g1) v(xtop.xstack.g2) v(xtop.xstack.g3) v(xtop.xstack.g4)
-+ v(xtop.xstack.n1) v(xtop.xstack.n2) v(xtop.xstack.n3) v(xtop.xstack.d4)
-+ v(xtop.xstack.pw1) v(xtop.xstack.dnw1) v(xtop.xstack.dnw2) v(xtop.xstack.dnw3) v(xtop.xstack.dnw4)
++ v(xtop.xanalog.xstack.g1) v(xtop.xanalog.xstack.g2) v(xtop.xanalog.xstack.g3) v(xtop.xanalog.xstack.g4)
++ v(xtop.xanalog.xstack.n1) v(xtop.xanalog.xstack.n2) v(xtop.xanalog.xstack.n3) v(xtop.xanalog.xstack.d4)
++ v(xtop.xanalog.xstack.pw1) v(xtop.xanalog.xstack.dnw1) v(xtop.xanalog.xstack.dnw2) v(xtop.xanalog.xstack.dnw3) v(xtop.xanalog.xstack.dnw4)
 tran 5n 9.45u
 
 * WINDOWS
@@ -62,14 +62,14 @@ let de_pct = 100*p_late/drain_avg
 
 * DEVICE STRESS
 * Peaks over the whole RF part of the run, settling included.
-let vds1 = v(xtop.xstack.n1)
-let vds2 = v(xtop.xstack.n2) - v(xtop.xstack.n1)
-let vds3 = v(xtop.xstack.n3) - v(xtop.xstack.n2)
-let vds4 = v(xtop.xstack.d4) - v(xtop.xstack.n3)
-let vgd1 = v(xtop.xstack.g1) - v(xtop.xstack.n1)
-let vgd2 = v(xtop.xstack.g2) - v(xtop.xstack.n2)
-let vgd3 = v(xtop.xstack.g3) - v(xtop.xstack.n3)
-let vgd4 = v(xtop.xstack.g4) - v(xtop.xstack.d4)
+let vds1 = v(xtop.xanalog.xstack.n1)
+let vds2 = v(xtop.xanalog.xstack.n2) - v(xtop.xanalog.xstack.n1)
+let vds3 = v(xtop.xanalog.xstack.n3) - v(xtop.xanalog.xstack.n2)
+let vds4 = v(xtop.xanalog.xstack.d4) - v(xtop.xanalog.xstack.n3)
+let vgd1 = v(xtop.xanalog.xstack.g1) - v(xtop.xanalog.xstack.n1)
+let vgd2 = v(xtop.xanalog.xstack.g2) - v(xtop.xanalog.xstack.n2)
+let vgd3 = v(xtop.xanalog.xstack.g3) - v(xtop.xanalog.xstack.n3)
+let vgd4 = v(xtop.xanalog.xstack.g4) - v(xtop.xanalog.xstack.d4)
 let vds_peak_v = 0
 let vgd_peak_v = 0
 foreach k 1 2 3 4
@@ -86,18 +86,18 @@ foreach k 1 2 3 4
 end
 
 * BOTTOM GATE
-meas tran g1_high max v(xtop.xstack.g1) from=$&t_mid to=$&t_end
-meas tran g1_low min v(xtop.xstack.g1) from=$&t_mid to=$&t_end
+meas tran g1_high max v(xtop.xanalog.xstack.g1) from=$&t_mid to=$&t_end
+meas tran g1_low min v(xtop.xanalog.xstack.g1) from=$&t_mid to=$&t_end
 let g1_amplitude_v = (g1_high - g1_low)/2
 
 * WELLS
 * Reverse bias of every junction that is not shorted: M1's p-well to its
 * deep n-well, and each deep n-well to the substrate, over the whole run.
-let well_pw1 = v(xtop.xstack.dnw1) - v(xtop.xstack.pw1)
+let well_pw1 = v(xtop.xanalog.xstack.dnw1) - v(xtop.xanalog.xstack.pw1)
 meas tran well_min_pw1 min well_pw1 from=0 to=$&t_end
 let well_reverse_min_v = well_min_pw1
 foreach k 1 2 3 4
-  meas tran well_min_dnw min v(xtop.xstack.dnw$k) from=0 to=$&t_end
+  meas tran well_min_dnw min v(xtop.xanalog.xstack.dnw$k) from=0 to=$&t_end
   let well_reverse_min_v = min(well_reverse_min_v, well_min_dnw)
 end
 

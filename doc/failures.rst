@@ -28,3 +28,59 @@ Inline comments in SPICE cells
 A ``*`` after a device line is not a comment in ngspice and was read as part of
 the instance. Inline comments use ``$``. A control-language vector named ``ge``
 also collides with the ``ge`` operator, so such names are avoided.
+
+Gate capacitors from the small-signal rule
+------------------------------------------
+The stacked-FET rule gave C2 to C4 of 0.25, 0.11 and 0.07 pF. With them the
+upper gates followed their sources, M2 could not conduct at the current peak,
+and the output was 8 dBm. The capacitors were sized in transient instead, on
+each device's Vds and Vgd peaks (C2 8 pF, C3 0.63 pF, C4 0.25 pF).
+
+Wider upper devices detuned the output
+--------------------------------------
+Widening M3 and M4 from 800 to 1200 um alone lost 1.2 dB, because the added
+capacitance upset the swing sharing and the output tuning. C3 and C4 were
+scaled with the width and the output network was retuned for 0.39 pF at M4's
+drain.
+
+RF turn-on overshoot
+--------------------
+A step start of the RF drive added an overshoot to the run-wide stress peaks
+(M4 reached 2.00 V against 1.91 V in steady state). The bench generator now
+ramps its envelope over 10 ns, as a real one does.
+
+Latch offset with a strong tail
+-------------------------------
+With a 2/0.15 tail the input pair ran at about 0.9 V overdrive, so the
+regenerative nfets' offset reached the input at about 0.45 and the trip point
+had 4.6 mV sigma. A weak 0.5/2 tail keeps the pair near threshold, which
+brings that share to about 0.05 and the sigma to 2.3 mV.
+
+Latch kickback
+--------------
+With a fast tail and fast precharge devices, the pair's channel charge reached
+the inputs at once, about 27 mV at the rising edge and 41 mV at reset. A
+slow tail and weak precharge pfets spread it over a few ns, about 10 mV at tt.
+Dummy input devices driven by the clock only moved the spike in time and were
+dropped.
+
+Logic started without a reset
+-----------------------------
+The co-simulated logic acts on the edges of rst_n. With rst_n low from time
+zero it saw no edge and held code 0 until the first falling clock edge. The
+bench now starts rst_n high and pulls it low at 50 ns, as a power-on reset
+pulse would.
+
+Control-language traps in the benches
+-------------------------------------
+- ``<`` and ``>`` redirect output in the ngspice control language, so a
+  comparison written with them wrote files and gave nonsense. The benches use
+  ``lt`` and ``gt``.
+- A vector of the control language shadowed a node of the same name after the
+  first analysis, which left one block bench with no RF drive (-275 dBm).
+- A ``save`` list also limits what a later ``op``, ``ac`` or ``sp`` analysis
+  keeps, so the S-parameters and the operating points of the analog copy were
+  missing until they were saved.
+- Vectors belong to the plot of the analysis that made them. Values carried
+  from an operating point back to the transient's plot go through a shell
+  variable.

@@ -9,10 +9,8 @@ vvpa vpa 0 {vdd}
 vvcore vcore 0 {vcore}
 
 * ANALOG COPY AT A FIXED CODE
-xstack_s rf_out_s rf_in_s vb1_s vb2_s vb3_s vb4_s vpa 0 pa_stack
-xgates_s vpa 0 vb2_s vb3_s vb4_s gate_bias
-xdac_s vcore 0 ibias_s d0_s d1_s d2_s d3_s d4_s d5_s half_s vb1_s bias_dac
-xreplica_s vcore vpa 0 vb1_s vb2_s iref_s sense_s ref_s replica
+xcopy rf_in_s rf_out_s vpa vcore 0 iref_s ibias_s 0 comp_s d5_s d4_s d3_s d2_s d1_s d0_s half_s
++ napstak_analog
 xcurrents_s iref_s ibias_s bias_currents
 xmatch_s rf_src_s rf_in_s input_match
 rsrc_s rf_src_s 0 50
@@ -28,7 +26,7 @@ vhalf half_s 0 0
 
 .control
 set num_threads=1
-save v(vb1_s) v(sense_s) v(ref_s) v(vcore) v(done) v(xtop.vb1) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(xcopy.vb1) v(xcopy.sense) v(xcopy.ref) v(vcore) v(done) v(xtop.xanalog.vb1) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 5n 10u
 meas tran core_v find v(vcore) at=10u
 
@@ -38,7 +36,7 @@ let trial_vb1 = vector(6)
 let trial_code = vector(6)
 let trial = 0
 foreach edge 3.499e-6 4.499e-6 5.499e-6 6.499e-6 7.499e-6 8.499e-6
-  meas tran level_vb1 find v(xtop.vb1) at=$edge
+  meas tran level_vb1 find v(xtop.xanalog.vb1) at=$edge
   let trial_vb1[trial] = level_vb1
   let code_now = 0
   let weight = 32
@@ -74,8 +72,8 @@ while code_now lt 64
     let weight = weight/2
   end
   op
-  let op_vb1 = v(vb1_s)
-  let op_above = v(sense_s) lt v(ref_s)
+  let op_vb1 = v(xcopy.vb1)
+  let op_above = v(xcopy.sense) lt v(xcopy.ref)
   set carried_vb1 = "$&op_vb1"
   set carried_above = "$&op_above"
   destroy
