@@ -8,8 +8,8 @@ XM3 n3 g3 n2 pw3 sky130_fd_pr__nfet_01v8 w=1200 nf=300 l=0.15 ad=348 as=348 pd=2
 XM4 d4 g4 n3 pw4 sky130_fd_pr__nfet_01v8 w=1200 nf=300 l=0.15 ad=348 as=348 pd=2748 ps=2748 $ as M3
 
 * PAD ROUTES
-XRIN in g1 sky130_fd_pr__res_generic_po w=24 l=0.5 $ gate strap from the input pad, about 1 ohm
-XRPAD d4 out sky130_fd_pr__res_generic_po w=48 l=0.2 $ wide top-metal strap to the output pad, about 0.2 ohm
+RIN in g1 sky130_fd_pr__res_generic_m4 w=20 l=400 $ input route, 400 um of 20 um metal4, about 0.9 ohm
+RPAD d4 out sky130_fd_pr__res_generic_m5 w=40 l=200 $ output route, 200 um of 40 um metal5, about 0.14 ohm
 
 * GATE CAPACITORS
 * Sized in transient to share the drain swing, not by the small-signal rule, which gave caps about 5x too small.
@@ -24,15 +24,15 @@ XRF3 vb3 g3 vss sky130_fd_pr__res_high_po_0p35 l=9 $ about 10 kohm, about 20 ns 
 XRF4 vb4 g4 vss sky130_fd_pr__res_high_po_0p35 l=9
 
 * WELL TIES
-* The straps are drawn as short wide poly stand-ins of about 1 ohm so that every well keeps its own net name.
-XRPW1 vss pw1 sky130_fd_pr__res_generic_po w=24 l=0.5
-XRDN1 vpa dnw1 sky130_fd_pr__res_generic_po w=24 l=0.5
-XRPW2 n1 pw2 sky130_fd_pr__res_generic_po w=24 l=0.5
-XRDN2 pw2 dnw2 sky130_fd_pr__res_generic_po w=24 l=0.5
-XRPW3 n2 pw3 sky130_fd_pr__res_generic_po w=24 l=0.5
-XRDN3 pw3 dnw3 sky130_fd_pr__res_generic_po w=24 l=0.5
-XRPW4 n3 pw4 sky130_fd_pr__res_generic_po w=24 l=0.5
-XRDN4 pw4 dnw4 sky130_fd_pr__res_generic_po w=24 l=0.5
+* Each tie is a short metal1 strap to its tap, so every well keeps its own net name.
+RPW1 vss pw1 sky130_fd_pr__res_generic_m1 w=10 l=2
+RDN1 vpa dnw1 sky130_fd_pr__res_generic_m1 w=10 l=2
+RPW2 n1 pw2 sky130_fd_pr__res_generic_m1 w=10 l=2
+RDN2 pw2 dnw2 sky130_fd_pr__res_generic_m1 w=10 l=2
+RPW3 n2 pw3 sky130_fd_pr__res_generic_m1 w=10 l=2
+RDN3 pw3 dnw3 sky130_fd_pr__res_generic_m1 w=10 l=2
+RPW4 n3 pw4 sky130_fd_pr__res_generic_m1 w=10 l=2
+RDN4 pw4 dnw4 sky130_fd_pr__res_generic_m1 w=10 l=2
 
 * WELL JUNCTIONS
 * M1 and M2 are drawn about 100 um by 14 um, M3 and M4 about 150 um by 14 um, wells enclosing them by 3 um.
