@@ -6,7 +6,9 @@ specification and the plan, each hunting one kind of failure by hand
 calculation with the kit's model cards. Their faults merge into the eight rows
 below, and the plan carries each fix. The last column gives the run that covers
 the row in release 0.1 and what it gave. Every run is on schematics with
-estimated wire loads.
+estimated wire loads. The figures of ``pa`` and ``cal`` come from
+``signoff run signoff/napstak.toml``, the others from
+``signoff sim benches/blocks/blocks.toml BENCH --corner CORNER``.
 
 .. list-table::
    :header-rows: 1
@@ -38,10 +40,11 @@ estimated wire loads.
      - high
      - M1 and M1r at L = 0.25 um, M1r one instance with nf, Rs and Rr at least
        2 um wide (4 um drawn), LSB 5 % of Iq at tt, DAC unit sigma under 1.5 %.
-     - The locked row ``iq_calibrated_mismatch`` (``cal``, 20 samples). At tt
-       the 20 samples give 9.43 to 10.60 mA (codes 31 to 33). Sample runs at
-       the other four corners gave 9.10 to 10.42 mA at ff_cold, the closest
-       to a limit. The 300-sample run for the tail was not made.
+     - The locked row ``iq_calibrated_mismatch`` (``cal``, 20 samples). In
+       ``signoff run`` the 20 samples at tt give 9.58 to 10.72 mA. Design
+       runs of 20 samples with ``signoff sim`` (other seeds) gave 9.43 to
+       10.60 mA at tt and 9.10 to 10.42 mA at ff_cold, the closest to a
+       limit. The 300-sample run for the tail was not made.
    * - R3
      - vb1 settling. The main bottom gate hangs on vb1 through its feed
        resistor, so at 5 MHz a 16-LSB step is still about 1.2 LSB short at the
@@ -86,9 +89,10 @@ estimated wire loads.
      - Bottom-gate amplitude bounded at the fast corners, gate capacitors
        tuned on the larger of Vds and Vgd of each device.
      - ``pa`` prints each device's peaks. Vgd peaks at 1.47 V at tt (M1),
-       1.58 V at ff_cold and 1.51 V at ff_hot, with a bottom-gate amplitude
-       of 0.92 V at tt. Vds is the binding one: M2 reaches 2.18 V at ff_cold
-       and 2.06 V at ff_hot, so the ``vds_peak`` row is pending.
+       1.61 V at ff_cold and 1.51 V at ff_hot (M2), with a bottom-gate
+       amplitude of 0.92 V at tt and 0.90 V at the fast corners. Vds is the
+       binding one: M2 reaches 2.21 V and M3 2.09 V at ff_cold, and M2
+       2.06 V at ff_hot, so the ``vds_peak`` row is pending.
    * - R7
      - Wells. Tying M4's deep n-well to rf_out loads the open third, and M1
        was not in deep n-well.
@@ -96,8 +100,8 @@ estimated wire loads.
      - All four in deep n-well: M1's to vpa, M2 to M4 tied to their own
        p-wells, nothing on rf_out.
      - ``pa`` prints the least reverse bias of every junction that is not
-       shorted over the whole run: 0.127 V at tt, 0.097 V at ff_cold and
-       0.084 V at ss_cold, all reverse. The AC run of pa_stack for the
+       shorted over the whole run: 0.128 V at tt, 0.099 V at ff_cold and
+       0.085 V at ss_cold, all reverse. The AC run of pa_stack for the
        capacitance at rf_out at 7.35 GHz was not made. The third-harmonic
        impedance below assumes 0.39 pF at M4's drain.
    * - R8
@@ -108,5 +112,5 @@ estimated wire loads.
      - Terminations set at M4's intrinsic drain with the output capacitance
        absorbed into the output network.
      - ``pa`` prints the third-harmonic impedance at M4's intrinsic drain,
-       1002 - j315 ohm, next to 17.55 dBm and 43.9 % at tt. ss_hot gives
-       14.89 dBm and 33.7 %, so the ``pout`` row is pending there.
+       1002 - j315 ohm, next to 17.56 dBm and 44.1 % at tt. ss_hot gives
+       14.93 dBm and 34.1 %, so the ``pout`` row is pending there.

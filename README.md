@@ -30,30 +30,32 @@ the quiescent current is 10 mA at any corner.
 ## Results
 
 Release 0.1 is the whole macro at transistor level with its logic co-simulated, on schematics
-with estimated wire loads. Every figure below is from the schematic, made by the command in its
-row (`signoff sim CONFIG BENCH --corner CORNER`, from the project's root), on 2026-12-20.
-The limits are the specification's.
+with estimated wire loads. Every figure below is from the schematic and comes from one
+`signoff run signoff/napstak.toml` (the run that `make test` makes), on 2026-12-20, through the
+bench named in its row. The limits are the specification's.
 
-| Figure | Limit | tt | Worst other corner | Run |
+| Figure | Limit | tt | Worst other corner | Bench |
 |---|---|---|---|---|
-| Output power at 2.45 GHz | at least 16 dBm | 17.55 dBm | 14.89 dBm at ss_hot, unmet | `signoff/napstak.toml pa` |
-| Drain efficiency at 2.45 GHz | at least 30 % | 43.9 % | 33.7 % at ss_hot | `signoff/napstak.toml pa` |
-| Output power at 2.2 and 2.7 GHz | at least 15 dBm | 17.84, 17.15 dBm | tt only | `signoff/napstak.toml pa` |
-| Drain efficiency at 2.2 and 2.7 GHz | at least 25 % | 47.1, 39.6 % | tt only | `signoff/napstak.toml pa` |
-| Peak Vds of any device | at most 2.0 V | 1.83 V (M2) | 2.18 V at ff_cold, unmet | `signoff/napstak.toml pa` |
-| Peak Vgd of any device | at most 2.0 V | 1.47 V (M1) | 1.58 V at ff_cold | `signoff/napstak.toml pa` |
-| Supply power, vpa and vcore | at most 240 mW | 130.6 mW | tt only | `signoff/napstak.toml pa` |
-| Least well reverse bias | at least 0 V | 0.127 V | 0.084 V at ss_cold | `signoff/napstak.toml pa` |
-| Power change, last two windows | at most 0.1 dB | 0.005 dB | 0.007 dB at ff_cold | `signoff/napstak.toml pa` |
-| Quiescent current, calibrated | 9 to 11 mA | 9.90 mA | 10.29 mA at ss_cold | `signoff/napstak.toml cal` |
-| Same, 20 mismatch samples | 9 to 11 mA | 9.43 to 10.60 mA | 9.10 to 10.42 mA at ff_cold | `signoff/napstak.toml cal` |
-| Quiescent current at the reset code | printed | 9.90 mA | 8.32 to 12.01 mA | `signoff/napstak.toml cal` |
-| Spread before calibration, sigma/mean | printed | 1.45 % | 1.65 % at ff_cold | `signoff/napstak.toml cal` |
-| Spur from 20 mV, 40 MHz ripple | at most -40 dBc | -54.9 dBc | tt only | `signoff/napstak.toml ripple` |
-| Stability factor K, 0.1 to 10 GHz (stretch) | above 1 | 0.40 | 0.15 at ss_cold, unmet | `signoff/napstak.toml kfactor` |
+| Output power at 2.45 GHz | at least 16 dBm | 17.56 dBm | 14.93 dBm at ss_hot, unmet | pa |
+| Drain efficiency at 2.45 GHz | at least 30 % | 44.1 % | 34.1 % at ss_hot | pa |
+| Output power at 2.2 and 2.7 GHz | at least 15 dBm | 17.86, 17.15 dBm | tt only | pa |
+| Drain efficiency at 2.2 and 2.7 GHz | at least 25 % | 47.3, 39.8 % | tt only | pa |
+| Peak Vds of any device | at most 2.0 V | 1.84 V (M2) | 2.21 V (M2) at ff_cold, unmet | pa |
+| Peak Vgd of any device | at most 2.0 V | 1.47 V (M1) | 1.61 V (M2) at ff_cold | pa |
+| Supply power, vpa and vcore | at most 240 mW | 130.3 mW | tt only | pa |
+| Least well reverse bias | at least 0 V | 0.128 V | 0.085 V at ss_cold | pa |
+| Power change, last two windows | at most 0.1 dB | 0.003 dB | 0.006 dB at ff_cold | pa |
+| Quiescent current, calibrated | 9 to 11 mA | 9.90 mA | 10.29 mA at ss_cold | cal |
+| Same, 20 mismatch samples | 9 to 11 mA | 9.58 to 10.72 mA | tt only | cal |
+| Quiescent current at the reset code | printed | 9.90 mA | 8.32 to 12.01 mA | cal |
+| Spread before calibration, sigma/mean of 20 samples | printed | 1.74 % | tt only | cal |
+| Spur from 20 mV, 40 MHz ripple | at most -40 dBc | -55.1 dBc | tt only | ripple |
+| Stability factor K, 0.1 to 10 GHz (stretch) | above 1 | 0.41 | 0.14 at ss_cold, unmet | kfactor |
 
-The 20-sample rows ran at every corner that a sample run was made for. Unmet rows and parts not
-built yet stand in `signoff/pending` with their figures and reasons.
+Unmet rows and parts not built yet stand in `signoff/pending` with their figures and reasons.
+At tt K is lowest near 1.1 GHz, below the band, and the largest small-signal gain over the sweep
+is 17.9 dB. The stretch row gates nothing. With its real 50 ohm terminations the pa run settles to within
+0.006 dB at every corner.
 
 CPU time of one run on one thread at tt, as `/usr/bin/time` gave it for `signoff sim` with one
 job, including about 1 s of set-up:
