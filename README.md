@@ -57,6 +57,10 @@ At tt K is lowest near 1.1 GHz, below the band, and the largest small-signal gai
 is 17.9 dB. The stretch row gates nothing. With its real 50 ohm terminations the pa run settles to within
 0.006 dB at every corner.
 
+The macro holds no feedback amplifier and no self-biased block. The DAC's mirror runs from the
+bench's ibias and the upper gate biases come from a resistor divider, so no start-up or loop
+stability run applies.
+
 CPU time of one run on one thread at tt, as `/usr/bin/time` gave it for `signoff sim` with one
 job, including about 1 s of set-up:
 
