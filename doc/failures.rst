@@ -84,3 +84,15 @@ Control-language traps in the benches
 - Vectors belong to the plot of the analysis that made them. Values carried
   from an operating point back to the transient's plot go through a shell
   variable.
+
+Co-simulated outputs dropped a change
+-------------------------------------
+One sample of a whole sign-off run calibrated to 3.35 mA at code 15 while
+the logic had decided code 31, and the same deck gave code 31 on every one of
+64 reruns. Under valgrind, ngspice 45's d_cosim model compares each output
+with XSPICE event memory that it never initialised, so the first change of an
+output pin is dropped whenever that memory happens to hold the new value. Here
+bit 4 never rose at the pins. The d_cosim shell now drives every pin high,
+then low from the first reset edge, and hands the pins to the logic at the
+next rising clock edge, so each pin's memory holds a real value before the
+logic drives it. The logic itself is unchanged.

@@ -4,13 +4,28 @@ module sar_cal_cosim (
   output logic [7:0] pins_out    // code[5:0] half done
 );
 
+  logic [7:0] core_out;
+  logic       reset_seen;
+  logic       clock_seen;
+
   sar_cal core (
     .clk   (pins_in[2]),
     .rst_n (pins_in[1]),
     .comp  (pins_in[0]),
-    .code  (pins_out[7:2]),
-    .half  (pins_out[1]),
-    .done  (pins_out[0])
+    .code  (core_out[7:2]),
+    .half  (core_out[1]),
+    .done  (core_out[0])
   );
+
+  // PIN PRIMING
+  // d_cosim in ngspice 45 compares the first change of each output with event
+  // memory that it never initialised, and now and then drops that change. The
+  // shell drives every pin high, then low from the first reset edge, and hands
+  // the pins to the logic at the next rising clock edge, so each pin's memory
+  // holds a real value before the logic drives it. Both flags start at zero.
+  always_ff @(negedge pins_in[1]) reset_seen <= 1'b1;
+  always_ff @(posedge pins_in[2]) if (reset_seen) clock_seen <= 1'b1;
+
+  assign pins_out = clock_seen ? core_out : (reset_seen ? 8'h00 : 8'hff);
 
 endmodule

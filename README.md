@@ -86,7 +86,9 @@ one at a time through `signoff sim benches/blocks/blocks.toml BENCH --corner COR
 The project needs the `signoff` command, which is the project's sign-off. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is on the pending list
 `signoff/pending`. It also needs ngspice 45 with XSPICE, Verilator (through `ngspice vlnggen`)
-and the SKY130 PDK under `PDK_ROOT`.
+and the SKY130 PDK under `PDK_ROOT`. ngspice 45's d_cosim model can drop the first change of an
+output pin, so the d_cosim shell of the logic drives every pin high and low once before the logic
+takes over (Design failures, "Co-simulated outputs dropped a change").
 
 ## Layout of the repository
 
