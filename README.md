@@ -42,7 +42,7 @@ bench named in its row. The limits are the specification's.
 | Drain efficiency at 2.2 and 2.7 GHz | at least 25 % | 47.3, 39.8 % | tt only | pa |
 | Peak Vds of any device | at most 2.0 V | 1.84 V (M2) | 2.21 V (M2) at ff_cold, unmet | pa |
 | Peak Vgd of any device | at most 2.0 V | 1.47 V (M1) | 1.61 V (M2) at ff_cold | pa |
-| Supply power, vpa and vcore | at most 240 mW | 130.3 mW | tt only | pa |
+| Supply power, vpa and vcore | at most 240 mW | 130.4 mW | tt only | pa |
 | Least well reverse bias | at least 0 V | 0.128 V | 0.085 V at ss_cold | pa |
 | Power change, last two windows | at most 0.1 dB | 0.003 dB | 0.006 dB at ff_cold | pa |
 | Quiescent current, calibrated | 9 to 11 mA | 9.90 mA | 10.29 mA at ss_cold | cal |
