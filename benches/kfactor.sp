@@ -55,11 +55,9 @@ save all
 sp dec 40 0.1g 10g
 let delta = s_1_1*s_2_2 - s_1_2*s_2_1
 let k_factor = (1 - abs(s_1_1)^2 - abs(s_2_2)^2 + abs(delta)^2)/(2*abs(s_1_2*s_2_1))
-let k_min = vecmin(k_factor)
 let k_real = real(k_factor)
-meas sp k_low min k_real
+meas sp k_min min k_real
 let gain_db = vecmax(db(s_2_1))
-echo "k_min = $&k_min"
 echo "s21_max_db = $&gain_db"
 echo "code = $carried_code"
 .endc

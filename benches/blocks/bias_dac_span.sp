@@ -52,7 +52,7 @@ let code10 = cross10 - 0.5
 let lo = floor(code10) + 0.5
 let hi = lo + 1
 let lsb_pct = 0
-if code10 >= 0
+if code10 ge 0
   meas dc im_lo find im at=$&lo
   meas dc im_hi find im at=$&hi
   let lsb_pct = 100*(im_hi - im_lo)/10m

@@ -53,12 +53,12 @@ let vb = 0.8
 let vbp = 0
 let iqp = 0
 let it = 0
-while it < 5
+while it lt 5
   alter VB1 dc = vb
   tran 0.1n 40n
   meas tran iqm avg i(VSTACK) from=30n to=40n
   let iq = iqm
-  if it > 0
+  if it gt 0
     let slope = (iq - iqp)/(vb - vbp)
   else
     let slope = 0.2
