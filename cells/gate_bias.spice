@@ -4,7 +4,7 @@
 XRA vpa vb4 vss sky130_fd_pr__res_high_po_0p35 l=3.6 $ top tap near 0.97 vpa
 XRB vb4 vb3 vss sky130_fd_pr__res_high_po_0p35 l=33.4
 XRC vb3 vb2 vss sky130_fd_pr__res_high_po_0p35 l=33.1
-XRD vb2 vss vss sky130_fd_pr__res_high_po_0p35 l=53.8 $ vb2 near 0.43 vpa for the replica
+XRD vb2 vss vss sky130_fd_pr__res_high_po_0p35 l=64.7 $ vb2 near 0.48 vpa, as high as M2r headroom allows
 
 * TAP FILTERS
 XC4 vb4 vss sky130_fd_pr__cap_mim_m3_1 w=51 l=51 $ low tap impedance, needs the largest cap for the same pole

@@ -1,11 +1,17 @@
-.subckt pa_stack out in vb1 vb2 vb3 vb4 vpa vss
+.subckt pa_stack out in vb1 vb2 vb3 vb4 vpa vss source_sense
 
 * STACK
 * Junction areas are first estimates for 4 um fingers: ad = as = 0.29 w, pd = ps = 2 (w + 0.58 nf).
-XM1 n1 g1 vss pw1 sky130_fd_pr__nfet_01v8 w=800 nf=200 l=0.25 ad=232 as=232 pd=1832 ps=1832 $ common source, 4 um fingers kept for the 1:50 replica
-XM2 n2 g2 n1 pw2 sky130_fd_pr__nfet_01v8 w=800 nf=200 l=0.15 ad=232 as=232 pd=1832 ps=1832 $ same fingers as M1, copied by the replica
+XM1 n1 g1 s1 pw1 sky130_fd_pr__nfet_01v8 w=800 nf=200 l=0.25 ad=232 as=232 pd=1832 ps=1832 $ common source, 4 um fingers kept for the 1:50 replica
+XM2 n2 g2 n1 pw2 sky130_fd_pr__nfet_01v8 w=1200 nf=300 l=0.15 ad=348 as=348 pd=2748 ps=2748 $ as wide as M3, so it carries the peak current with M1 still out of deep triode at ss_hot
 XM3 n3 g3 n2 pw3 sky130_fd_pr__nfet_01v8 w=1200 nf=300 l=0.15 ad=348 as=348 pd=2748 ps=2748 $ 1.5x M2, lower on-resistance at the current peak
 XM4 d4 g4 n3 pw4 sky130_fd_pr__nfet_01v8 w=1200 nf=300 l=0.15 ad=348 as=348 pd=2748 ps=2748 $ as M3
+
+* SOURCE STRAP
+* M1's current returns to vss through its strap. source_sense taps the strap at
+* the current centroid, so the replica's source sits at M1's own source potential.
+RSTRAP s1 vss sky130_fd_pr__res_generic_m2 w=20 l=10 $ centroid to vss pad, hand estimate
+RSENSE s1 source_sense sky130_fd_pr__res_generic_m1 w=1 l=20 $ Kelvin tap, carries only the replica current
 
 * PAD ROUTES
 RIN in g1 sky130_fd_pr__res_generic_m4 w=20 l=400 $ input route, 400 um of 20 um metal4, about 0.9 ohm
@@ -25,7 +31,7 @@ XRF4 vb4 g4 vss sky130_fd_pr__res_high_po_0p35 l=9
 
 * WELL TIES
 * Each tie is a short metal1 strap to its tap, so every well keeps its own net name.
-RPW1 vss pw1 sky130_fd_pr__res_generic_m1 w=10 l=2
+RPW1 s1 pw1 sky130_fd_pr__res_generic_m1 w=10 l=2
 RDN1 vpa dnw1 sky130_fd_pr__res_generic_m1 w=10 l=2
 RPW2 n1 pw2 sky130_fd_pr__res_generic_m1 w=10 l=2
 RDN2 pw2 dnw2 sky130_fd_pr__res_generic_m1 w=10 l=2

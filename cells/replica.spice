@@ -1,9 +1,12 @@
-.subckt replica vcore vpa vss vb1 vb2 iref sense ref
+.subckt replica vcore vpa vss vb1 vb2 iref sense ref source_sense
 
 * REPLICA STACK
 * Junction areas are first estimates, 0.29 w and 2 (w + 0.58 nf).
-XM1R n1r vb1 vss vss sky130_fd_pr__nfet_01v8 w=16 nf=4 l=0.25 ad=4.64 as=4.64 pd=36.64 ps=36.64   $ 1:50 of M1, same finger and L
-XM2R sense vb2 n1r n1r sky130_fd_pr__nfet_01v8 w=16 nf=4 l=0.15 ad=4.64 as=4.64 pd=36.64 ps=36.64   $ 1:50 of M2, same finger and L
+XM1R n1r vb1 s1r vss sky130_fd_pr__nfet_01v8 w=16 nf=4 l=0.25 ad=4.64 as=4.64 pd=36.64 ps=36.64   $ 1:50 of M1, same finger and L
+XM2R sense vb2 n1r n1r sky130_fd_pr__nfet_01v8 w=24 nf=6 l=0.15 ad=6.96 as=6.96 pd=54.96 ps=54.96   $ 1:50 of M2, same finger and L
+
+* SOURCE RETURN
+RSR s1r source_sense sky130_fd_pr__res_generic_m1 w=1 l=20   $ to the stack's Kelvin tap, hand estimate
 
 * WELLS
 * The p-well and deep n-well of M2R are shorted, so only its substrate diode is modeled.

@@ -19,3 +19,12 @@ xcurrents iref ibias bias_currents
 * Constants for the measurements of .control
 vfin fin_value 0 {fin}
 vrfstart rf_start_value 0 {rf_start}
+
+* CELLS
+* A configuration that lists only some of the cells replaces those with its own
+* views and simulates the rest as these schematics.
+.include $ROOT/cells/pa_stack.spice
+.include $ROOT/cells/gate_bias.spice
+.include $ROOT/cells/bias_dac.spice
+.include $ROOT/cells/replica.spice
+.include $ROOT/cells/strongarm.spice
