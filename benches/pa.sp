@@ -11,12 +11,12 @@ vtick tick 0 pulse(0 1 {rf_start} 4p 4p 0 8p)
 rtick tick 0 1k
 
 * THIRD-HARMONIC LOAD
-* A copy of the output network with M4's output capacitance (0.39 pF at the
-* operating point) gives the impedance at M4's intrinsic drain.
+* A copy of the output network with the stack's output capacitance (0.71 pF at
+* 7.35 GHz, pa_stack_cout at tt) gives the impedance at M4's intrinsic drain.
 xout_z drain_z vpa_z load_z output_network
 vpa_z vpa_z 0 0
 rload_z load_z 0 50
-cout_z drain_z 0 0.39p
+cout_z drain_z 0 0.71p
 iz 0 drain_z dc 0 ac 1
 
 .control
@@ -29,20 +29,22 @@ save v(load) i(vchoke) v(vpa) i(vvpa) v(vcore) i(vvcore) v(fin_value) v(rf_start
 tran 5n 9.45u
 
 * WINDOWS
-* Two windows of 20 whole periods end the run; the later one is reported.
+* The last 20 whole periods are reported. The settling figure compares them
+* with a window 100 ns earlier, so a drift as slow as the gate feeds shows.
 meas tran f0 find v(fin_value) at=1u
 meas tran t_rf find v(rf_start_value) at=1u
 let t_end = 9.45e-6
 let window = 20/f0
 let t_mid = t_end - window
-let t_begin = t_end - 2*window
+let t_early_end = t_end - 100e-9
+let t_begin = t_early_end - window
 
 * FUNDAMENTAL INTO THE LOAD
 let phase = 2*pi*f0*time
 let v_cos = v(load)*cos(phase)
 let v_sin = v(load)*sin(phase)
-meas tran cos_early integ v_cos from=$&t_begin to=$&t_mid
-meas tran sin_early integ v_sin from=$&t_begin to=$&t_mid
+meas tran cos_early integ v_cos from=$&t_begin to=$&t_early_end
+meas tran sin_early integ v_sin from=$&t_begin to=$&t_early_end
 meas tran cos_late integ v_cos from=$&t_mid to=$&t_end
 meas tran sin_late integ v_sin from=$&t_mid to=$&t_end
 let p_early = ((2*cos_early/window)^2 + (2*sin_early/window)^2)/100
@@ -85,6 +87,15 @@ foreach k 1 2 3 4
   let vgd_peak_v = max(vgd_peak_v, vgd_peak)
 end
 
+* TOP DRAIN
+* M4's drain inside the output route, where the class-F terminations are set
+let d4_cos = v(xtop.xanalog.xstack.d4)*cos(phase)
+let d4_sin = v(xtop.xanalog.xstack.d4)*sin(phase)
+meas tran d4_cos_late integ d4_cos from=$&t_mid to=$&t_end
+meas tran d4_sin_late integ d4_sin from=$&t_mid to=$&t_end
+meas tran d4_low min v(xtop.xanalog.xstack.d4) from=$&t_mid to=$&t_end
+let d4_fundamental_v = sqrt((2*d4_cos_late/window)^2 + (2*d4_sin_late/window)^2)
+
 * BOTTOM GATE
 meas tran g1_high max v(xtop.xanalog.xstack.g1) from=$&t_mid to=$&t_end
 meas tran g1_low min v(xtop.xanalog.xstack.g1) from=$&t_mid to=$&t_end
@@ -122,6 +133,8 @@ echo "psupply_mw = $&psupply_mw"
 echo "vds_peak_v = $&vds_peak_v"
 echo "vgd_peak_v = $&vgd_peak_v"
 echo "g1_amplitude_v = $&g1_amplitude_v"
+echo "d4_min_v = $&d4_low"
+echo "d4_fundamental_v = $&d4_fundamental_v"
 echo "well_reverse_min_v = $&well_reverse_min_v"
 echo "settle_db = $&settle_db"
 echo "code = $&code"

@@ -46,6 +46,7 @@ meas dc im_c0 find im at=0.5
 meas dc im_c32 find im at=32.5
 meas dc im_c63 find im at=63.5
 meas dc icore_c32 find idac at=32.5
+meas dc im_c31 find im at=31.5
 let code10 = -1
 meas dc cross10 find v(code) when im=10m
 let code10 = cross10 - 0.5
@@ -70,5 +71,10 @@ echo "im_code63_ma = $&ma63"
 echo "code_10ma = $&code10"
 echo "lsb_pct = $&lsb_pct"
 echo "icore_code32_ua = $&ua32"
+
+* CARRY STEP
+* The step from code 31 to 32 against the mean step, in LSB
+let carry_dnl_lsb = (im_c32 - im_c31)/((im_c63 - im_c0)/63) - 1
+echo "carry_dnl_lsb = $&carry_dnl_lsb"
 .endc
 .end

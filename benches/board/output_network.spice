@@ -1,14 +1,15 @@
 .subckt output_network drain vpa load
 
 * DRAIN FEED
-LCH vpa drain 7.18n
-RCH vpa drain 3.31k $ choke loss, Q = 30 at 2.45 GHz
+LCH vpa drain 3.23n
+RCH vpa drain 1.49k $ choke loss, Q = 30 at 2.45 GHz
 
 * SECOND HARMONIC SHORT
-* With the choke it also tunes out the drain capacitance (0.39 pF) at 3 f0, so the trap below sees an open.
-L2 drain t2 2.65n
-R2 t2 t2c 1.36 $ Q = 30 at 2.45 GHz
-C2 t2c 0 0.399p
+* With the choke it also tunes out the stack's output capacitance at 3 f0, so the trap below sees an open.
+* 0.71 pF is the capacitance at rf_out at 7.35 GHz from the pa_stack_cout bench at tt.
+L2 drain t2 1.51n
+R2 t2 t2c 0.775 $ Q = 30 at 2.45 GHz
+C2 t2c 0 0.698p
 
 * THIRD HARMONIC BLOCK
 L3 drain t3 0.753n
