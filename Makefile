@@ -1,12 +1,18 @@
 # napstak build and sign-off
 
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 CONFIG := signoff/napstak.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sar_cal_cosim.sv rtl/sar_cal.sv
 COSIM := build/sar_cal_cosim.so
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := pa_stack replica
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+CROSSINGS := ff_low_supply_cold,ff_low_supply_hot,tt_low_supply_cold,tt_low_supply_hot,ss_rlow_cold,ss_rlow_hot,ff_rhigh_cold,ff_rhigh_hot,tt_rhigh_cold,tt_rhigh_hot,tt_rlow_cold,tt_rlow_hot,tt_high_supply_low_core,ff_hot_low_core,ss_cold_high_supply
+BLOCK_BENCHES := pa_stack_rf pa_stack_cout bias_dac_span bias_dac_settle replica_ratio strongarm_trip cal_settle
 
-.PHONY: all pa cal ripple kfactor cosim lint test signoff clean
+.PHONY: all pa cal ripple kfactor cosim layout images lint test signoff cal300 terms crossings clean
 
 all: pa
 
@@ -21,16 +27,39 @@ $(COSIM): $(RTL)
 
 cosim: $(COSIM)
 
+# LAYOUT
+# Magic writes the GDS; the log is kept beside it and shown on a failure.
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -30 build/layout/$*.log; exit 1; }
+	test -s $@
+
+layout: $(LAYOUTS)
+
+images: $(LAYOUTS)
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/render.py build/layout/$$cell.gds doc/img/$$cell.png || exit 1; done
+
 # ONE BENCH AT TT
-pa cal ripple kfactor: $(COSIM)
+pa cal ripple kfactor: $(COSIM) $(LAYOUTS)
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
+
+# DESIGN RUNS, RECORDED IN THE DOCUMENTATION
+cal300: $(COSIM) $(LAYOUTS)
+	$(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 300 --out build/cal300
+
+terms: $(COSIM)
+	$(SIGNOFF) sim benches/blocks/blocks.toml replica_ratio strongarm_trip bias_dac_span --corner tt --samples 100 --out build/terms
+
+crossings: $(COSIM)
+	$(SIGNOFF) sim benches/crossings.toml pa cal --corner $(CROSSINGS) --out build/crossings
+	$(SIGNOFF) sim benches/blocks/blocks.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings_blocks
 
 # PROJECT CHECKS
 lint:
 	verilator --lint-only -Wall --top-module sar_cal_cosim $(RTL)
 
 # WHOLE SIGN-OFF
-signoff: $(COSIM)
+signoff: $(COSIM) $(LAYOUTS)
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \

@@ -59,6 +59,8 @@ let k_real = real(k_factor)
 meas sp k_min min k_real
 let gain_db = vecmax(db(s_2_1))
 echo "s21_max_db = $&gain_db"
+let s21_db = db(s_2_1)
+meas sp s21_fin_db find s21_db at=2.45e9
 echo "code = $carried_code"
 .endc
 .end
