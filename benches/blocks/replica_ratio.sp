@@ -2,7 +2,7 @@ replica ratio
 * SUPPLIES AND BIAS
 vpa vpa 0 {vdd}
 vcore vcore 0 {vcore}
-vb2 vb2 0 {0.48*vdd}
+vb2 vb2 0 {0.49*vdd}
 vb1 vb1 0 0.8
 iref iref 0 200u
 rref iref 0 100meg
@@ -14,7 +14,7 @@ cref ref 0 20f   $ latch input
 
 * MAIN STACK STAND-IN
 xm1 n1 vb1 0 0 sky130_fd_pr__nfet_01v8 w=800 nf=200 l=0.25 ad=232 as=232 pd=1832 ps=1832
-xm2 n2 vb2 n1 n1 sky130_fd_pr__nfet_01v8 w=1200 nf=300 l=0.15 ad=348 as=348 pd=2748 ps=2748
+xm2 n2 vb2 n1 n1 sky130_fd_pr__nfet_01v8 w=1600 nf=400 l=0.15 ad=464 as=464 pd=3664 ps=3664
 vn2 n2h n2 0
 vmid n2h 0 {vdd/2}
 
