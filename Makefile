@@ -9,6 +9,7 @@ COSIM := build/sar_cal_cosim.so
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := pa_stack replica
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+EXTRACTED := build/pa_stack_extract/pa_stack.spice
 CROSSINGS := ff_low_supply_cold,ff_low_supply_hot,tt_low_supply_cold,tt_low_supply_hot,ss_rlow_cold,ss_rlow_hot,ff_rhigh_cold,ff_rhigh_hot,tt_rhigh_cold,tt_rhigh_hot,tt_rlow_cold,tt_rlow_hot,tt_high_supply_low_core,ff_hot_low_core,ss_cold_high_supply
 BLOCK_BENCHES := pa_stack_rf pa_stack_cout bias_dac_span bias_dac_settle replica_ratio strongarm_trip cal_settle
 
@@ -34,17 +35,25 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -30 build/layout/$*.log; exit 1; }
 	test -s $@
 
-layout: $(LAYOUTS)
+# Magic's own netlist of the stack holds 1,100 separate fingers and runs the pa
+# bench for over 30 minutes, so the stack is extracted again with the parallel
+# fingers merged.
+$(EXTRACTED): build/layout/pa_stack.gds layout/extract_pa_stack.tcl
+	mkdir -p build/pa_stack_extract
+	$(MAGIC) layout/extract_pa_stack.tcl > build/pa_stack_extract/extract.log 2>&1 || { tail -30 build/pa_stack_extract/extract.log; exit 1; }
+	test -s $@
+
+layout: $(LAYOUTS) $(EXTRACTED)
 
 images: $(LAYOUTS)
 	for cell in $(DRAWN); do $(PYTHON_EXE) layout/render.py build/layout/$$cell.gds doc/img/$$cell.png || exit 1; done
 
 # ONE BENCH AT TT
-pa cal ripple kfactor: $(COSIM) $(LAYOUTS)
+pa cal ripple kfactor: $(COSIM) $(LAYOUTS) $(EXTRACTED)
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
 
 # DESIGN RUNS, RECORDED IN THE DOCUMENTATION
-cal300: $(COSIM) $(LAYOUTS)
+cal300: $(COSIM) $(LAYOUTS) $(EXTRACTED)
 	$(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 300 --out build/cal300
 
 terms: $(COSIM)
@@ -59,7 +68,7 @@ lint:
 	verilator --lint-only -Wall --top-module sar_cal_cosim $(RTL)
 
 # WHOLE SIGN-OFF
-signoff: $(COSIM) $(LAYOUTS)
+signoff: $(COSIM) $(LAYOUTS) $(EXTRACTED)
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \

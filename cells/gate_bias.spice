@@ -4,7 +4,7 @@
 XRA vpa vb4 vss sky130_fd_pr__res_high_po_0p35 l=0.5 $ shortest the kit draws, so vb4 sits at vpa and M4 keeps its drive at the knee
 XRB vb4 vb3 vss sky130_fd_pr__res_high_po_0p35 l=29 $ vb3 near 0.76 vpa, more drive for M3 at the knee
 XRC vb3 vb2 vss sky130_fd_pr__res_high_po_0p35 l=33.1
-XRD vb2 vss vss sky130_fd_pr__res_high_po_0p35 l=60.15 $ vb2 near 0.49 vpa, as high as M2r headroom allows
+XRD vb2 vss vss sky130_fd_pr__res_high_po_0p35 l=65.15 $ vb2 near 0.51 vpa, as high as M2r headroom allows with a 0.25 V drop on Rs
 
 * TAP FILTERS
 XC4 vb4 vss sky130_fd_pr__cap_mim_m3_1 w=51 l=51 $ low tap impedance, needs the largest cap for the same pole

@@ -16,10 +16,10 @@ RSR s1r source_sense sky130_fd_pr__res_generic_m1 w=1 l=10   $ drawn strap to th
 * SENSE AND REFERENCE LOADS
 * Each resistor is two 8 um segments in series, interleaved with the other's.
 * The MIM bottom plates sit on vss, so their plate parasitic loads nothing.
-XRS1 vcore rs_mid vss sky130_fd_pr__res_high_po w=8 l=17.15   $ 0.30 V at 200 uA over both segments, leaving M2r headroom at vb2 0.49 vpa; 8 um wide for 0.2 % sigma
-XRS2 rs_mid sense vss sky130_fd_pr__res_high_po w=8 l=17.15
-XRR1 vcore rr_mid vss sky130_fd_pr__res_high_po w=8 l=17.06   $ together 0.5 % below XRS for the replica's ratio error at tt
-XRR2 rr_mid ref vss sky130_fd_pr__res_high_po w=8 l=17.06
+XRS1 vcore rs_mid vss sky130_fd_pr__res_high_po w=8 l=14.03   $ 0.25 V at 200 uA over both segments, leaving M2r headroom at vb2 0.51 vpa; 8 um wide for 0.2 % sigma
+XRS2 rs_mid sense vss sky130_fd_pr__res_high_po w=8 l=14.03
+XRR1 vcore rr_mid vss sky130_fd_pr__res_high_po w=8 l=13.95   $ together 0.5 % below XRS for the replica's ratio error at tt
+XRR2 rr_mid ref vss sky130_fd_pr__res_high_po w=8 l=13.95
 XCS sense vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ about 1 pF
 XCR ref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ matches XCS
 R_iref ref iref sky130_fd_pr__res_generic_m1 w=1 l=2   $ drawn strap, 0.25 ohm

@@ -105,7 +105,7 @@ pin source_sense metal1 -3.4 -12.5 -2.4 -12.0
 # Dummy, Rs, Rr, Rr, Rs, dummy; each resistor is two 8 um segments in series.
 set mid 21.0
 set strips {-1 8 17 26 35 44}
-set lengths {17.15 17.15 17.06 17.06 17.15 17.15}
+set lengths {14.03 14.03 13.95 13.95 14.03 14.03}
 foreach x $strips l $lengths {
     place sky130_fd_pr__res_high_po_5p73 $x $mid w 8 l $l guard 0
 }

@@ -2,7 +2,7 @@ replica ratio
 * SUPPLIES AND BIAS
 vpa vpa 0 {vdd}
 vcore vcore 0 {vcore}
-vb2 vb2 0 {0.49*vdd}
+vb2 vb2 0 {0.51*vdd}
 vb1 vb1 0 0.8
 iref iref 0 200u
 rref iref 0 100meg

@@ -1,0 +1,42 @@
+file mkdir build/pa_stack_extract
+cd build/pa_stack_extract
+gds read ../layout/pa_stack.gds
+load pa_stack
+select top cell
+
+# Every label becomes a port, so the nets keep their names
+port makeall
+
+# CAPACITANCE
+extract do local
+extract no resistance
+extract all
+
+# NETLIST
+# Parallel fingers merge into one instance per fet (m = nf), which keeps the
+# pa bench near the schematic's CPU time; Magic's own netlist has 1,100 fets.
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice merge aggressive
+ext2spice -o pa_stack.spice
+
+# FINGERS AS ONE DEVICE
+# ext2spice gives a merged fet as one finger with M = nf, and the kit draws a
+# device's mismatch from its own size, which would give M1 the spread of a
+# single 4 um finger. Each becomes one device of nf fingers, as in the schematic.
+set file [open pa_stack.spice]
+set lines [split [read $file] \n]
+close $file
+set file [open pa_stack.spice w]
+foreach line $lines {
+    if {[regexp {^(X\S+ \S+ \S+ \S+ \S+ sky130_fd_pr__nfet_01v8) ad=(\S+) pd=(\S+) as=(\S+) ps=(\S+) w=(\S+) l=(\S+) M=(\d+)$} \
+            $line -> head ad pd as ps w l count]} {
+        set line [format "%s w=%g nf=%d l=%s ad=%g as=%g pd=%g ps=%g" $head [expr {$w * $count}] $count $l \
+            [expr {$ad * $count}] [expr {$as * $count}] [expr {$pd * $count}] [expr {$ps * $count}]]
+    }
+    puts $file $line
+}
+close $file
+quit -noprompt
