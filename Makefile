@@ -56,10 +56,10 @@ pa cal ripple kfactor: $(COSIM) $(LAYOUTS) $(EXTRACTED)
 cal300: $(COSIM) $(LAYOUTS) $(EXTRACTED)
 	$(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 300 --out build/cal300
 
-terms: $(COSIM)
+terms: $(COSIM) $(LAYOUTS) $(EXTRACTED)
 	$(SIGNOFF) sim benches/blocks/blocks.toml replica_ratio strongarm_trip bias_dac_span --corner tt --samples 100 --out build/terms
 
-crossings: $(COSIM)
+crossings: $(COSIM) $(LAYOUTS) $(EXTRACTED)
 	$(SIGNOFF) sim benches/crossings.toml pa cal --corner $(CROSSINGS) --out build/crossings
 	$(SIGNOFF) sim benches/blocks/blocks.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings_blocks
 

@@ -112,3 +112,70 @@ bit 4 never rose at the pins. The d_cosim shell now drives every pin high,
 then low from the first reset edge, and hands the pins to the logic at the
 next rising clock edge, so each pin's memory holds a real value before the
 logic drives it. The logic itself is unchanged.
+
+Stack current-limited at the slow corner
+----------------------------------------
+The first cut gave 14.93 dBm at ss_hot and 2.21 V on M2 at ff_cold (``pa``,
+release 0.1). C2 held g2 at RF ground at vb2 = 0.43 vpa, so at the current
+peak M2 ran out of gate drive, n1 fell to 0.13 V and the drain never reached
+its knee (fundamental 2.11 V at d4). We widened M2 to 1600 um, raised vb2 to
+0.51 vpa and vb3 to 0.76 vpa, tied vb4 to vpa through the shortest divider
+resistor, and cut C2 to 3.2 pF so that M1 takes its share of the swing. The
+design runs behind each step are summarised in the design review (R9).
+
+Output network tuned for an assumed capacitance
+-----------------------------------------------
+The output network absorbed 0.39 pF at M4's drain, a figure carried over from
+the first cut and never measured. ``pa_stack_cout`` gives 0.71 pF at rf_out at
+7.35 GHz at tt (0.70 to 0.72 pF over the corners). Retuning the choke and the
+second-harmonic trap for 0.71 pF lowered the drain peak at ff_cold, since the
+third harmonic is no longer pulled off its open.
+
+Divider taps moved together
+---------------------------
+While raising vb3 and vb4 by shortening the top resistors of the gate_bias
+divider, vb2 rose with them to 0.51 to 0.52 vpa in several design runs, above
+the replica's headroom at that time. The gains of those runs were partly vb2's.
+The bottom resistor is now computed from the vb2 target for every change of the
+upper ones.
+
+Replica headroom at high pad supply and low core rail
+-----------------------------------------------------
+With vb2 at 0.49 vpa and a 0.35 V drop on Rs, M2r kept only 0.073 V above its
+saturation voltage at ff, 85 C, high resistors, vpa 3.6 V and vcore 1.62 V
+(``replica_ratio`` at ff_hot_low_core). Rs and Rr were shortened for a 0.25 V
+drop, which keeps 0.114 V at vb2 = 0.51 vpa. The latch offset (1.99 mV sigma)
+is then 0.8 % of Iq.
+
+Stale replica trim
+------------------
+Rr was 0.21 % shorter than Rs, set for the first cut's ratio error. After M2
+and M2r grew and the replica's source strap was drawn, ``replica_ratio`` gave
+-0.50 % at tt, so Rr is now 0.5 % shorter than Rs.
+
+Extracted stack too slow to simulate
+------------------------------------
+Magic's netlist of the stack keeps its 1,100 fingers apart, and one ``pa`` run
+on it did not finish within signoff's 30-minute limit. The project's own
+extraction (``layout/extract_pa_stack.tcl``) merges the parallel fingers. Its
+first form gave each merged fet as one 4 um finger with M = nf, which would
+have given M1 the mismatch of a single finger, so each merged fet is rewritten
+as one device of nf fingers, as in the schematic.
+
+Well junctions after extraction
+-------------------------------
+Magic extracts no pw2dn or ps2dn diode, and LVS refuses them in the schematic,
+so the schematics lost their diode instances when the blocks were drawn. The
+extracted netlists carry the deep n-wells as fixed area capacitance (about
+0.29 to 0.50 pF per well to the substrate), roughly twice the kit's junction
+capacitance at the reverse bias they see. A netlist of our own with the kit's
+diodes put back fails signoff's check that it is an extraction of the cell.
+The extra load on n1 to n3 gave M4 a larger share of the swing than on the
+schematic (2.04 V at ff_cold), so the gate capacitors were sized again on the
+extracted stack. The well bias figure still reads the node voltages.
+
+Stack rows too long for the caps
+--------------------------------
+At 400 fingers M2's row reached under C2 and under RF3's column, and the n2
+plate shorted to the g3 route's landing (LVS). C2 is now anchored 20 um left of
+M2's row, RF3 stands above its gate route, and C3 and C4 moved 4 um right.
