@@ -11,7 +11,12 @@ DRAWN := pa_stack replica
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 EXTRACTED := build/pa_stack_extract/pa_stack.spice
 CROSSINGS := ff_low_supply_cold,ff_low_supply_hot,tt_low_supply_cold,tt_low_supply_hot,ss_rlow_cold,ss_rlow_hot,ff_rhigh_cold,ff_rhigh_hot,tt_rhigh_cold,tt_rhigh_hot,tt_rlow_cold,tt_rlow_hot,tt_high_supply_low_core,ff_hot_low_core,ss_cold_high_supply
-BLOCK_BENCHES := pa_stack_rf pa_stack_cout bias_dac_span bias_dac_settle replica_ratio strongarm_trip cal_settle
+BLOCK_BENCHES := pa_stack_rf pa_stack_cout sense_pair cal_settle cal_final_code
+# Benches on the core rail alone, which the pad supply's crossings leave
+# unchanged. signoff sim refuses one call over corners of several pad supplies
+# for a deck that has none, so each supply gets its own call.
+CORE_BENCHES := bias_dac_span bias_dac_settle strongarm_trip
+CORE_CROSSINGS := ss_rlow_cold,ss_rlow_hot ff_rhigh_cold,ff_rhigh_hot tt_rhigh_cold,tt_rhigh_hot,tt_rlow_cold,tt_rlow_hot
 
 .PHONY: all pa cal ripple kfactor cosim layout images lint test signoff cal300 terms crossings clean
 
@@ -56,12 +61,19 @@ pa cal ripple kfactor: $(COSIM) $(LAYOUTS) $(EXTRACTED)
 cal300: $(COSIM) $(LAYOUTS) $(EXTRACTED)
 	$(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 300 --out build/cal300
 
+# replica_ratio probes M2r's saturation voltage by device name, which only the
+# schematic keeps.
 terms: $(COSIM) $(LAYOUTS) $(EXTRACTED)
-	$(SIGNOFF) sim benches/blocks/blocks.toml replica_ratio strongarm_trip bias_dac_span --corner tt --samples 100 --out build/terms
+	$(SIGNOFF) sim benches/blocks/blocks.toml sense_pair strongarm_trip bias_dac_span --corner tt --samples 100 --out build/terms
+	$(SIGNOFF) sim benches/blocks/blocks.toml replica_ratio --corner tt --samples 100 --schematic --out build/terms_ratio
 
 crossings: $(COSIM) $(LAYOUTS) $(EXTRACTED)
 	$(SIGNOFF) sim benches/crossings.toml pa cal --corner $(CROSSINGS) --out build/crossings
 	$(SIGNOFF) sim benches/blocks/blocks.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings_blocks
+	for corners in $(CORE_CROSSINGS); do \
+	  $(SIGNOFF) sim benches/blocks/blocks.toml $(CORE_BENCHES) --corner $$corners --samples 0 --out build/crossings_core/$${corners%%,*} || exit 1; \
+	done
+	$(SIGNOFF) sim benches/blocks/blocks.toml replica_ratio --corner $(CROSSINGS) --samples 0 --schematic --out build/crossings_ratio
 
 # PROJECT CHECKS
 lint:
