@@ -114,3 +114,368 @@ estimated wire loads. The figures of ``pa`` and ``cal`` come from
      - ``pa`` prints the third-harmonic impedance at M4's intrinsic drain,
        1002 - j315 ohm, next to 17.56 dBm and 44.1 % at tt. ss_hot gives
        14.93 dBm and 34.1 %, so the ``pout`` row is pending there.
+
+Second round: closing the corners and drawing the core
+======================================================
+
+The first cut was read as at a review (netlists, the drain and gate waveforms
+of ``pa`` at tt, ss_hot and ff_cold, the sign-off values, a 100-sample
+calibration run), and the new parts of the plan went to a reviewer with the
+specification, the plan and the locked limits. Unless a row says otherwise,
+the figures below come from ``signoff run signoff/napstak.toml`` with pa_stack
+and replica extracted from their layouts and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 25 38
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R9
+     - The stack is current-limited. At ss_hot the drain minimum was 1.12 V
+       and the fundamental at d4 2.11 V (14.93 dBm); at ff_cold M2 took
+       2.21 V while M1 took 1.37 V.
+     - high
+     - M2 widened to 1600 um, vb2 raised to 0.51 vpa, vb3 to 0.76 vpa and vb4
+       to vpa, C2 cut from 8 to 3.2 pF, C3 0.5 pF, C4 0.19 pF, sized on the
+       extracted stack. The output network retuned for the measured drain
+       capacitance (R7).
+     - ``pa`` prints d4's minimum and fundamental and each device's peaks.
+       See the table below. pout holds at every locked corner (16.17 dBm at
+       ss_hot) and vds_peak too (1.93 V at ff_cold). The plan's own targets
+       are not reached: 2.43 V of fundamental at ss_hot against 2.47 V, and
+       1.93 V against 1.85 V at ff_cold, with the four shares within 6 %.
+   * - R10
+     - vb2 above 0.49 vpa leaves M2r under its 0.1 V floor at ff, 85 C, high
+       resistors, vpa 3.6 V, vcore 1.62 V.
+     - high
+     - vb2 at 0.51 vpa needed the plan's alternative: Rs drop cut to 0.25 V
+       (two 14.03 um segments), latch offset then 0.8 % of Iq.
+     - ``replica_ratio`` at ff_hot_low_core: M2r 0.114 V above saturation,
+       ratio error -0.62 %. ``signoff run signoff/replica.toml`` at that
+       corner: 9.74 mA.
+   * - R11, R12
+     - The model cannot fail, and its CPU time.
+     - medium
+     - Belongs to the model of release 0.3.
+     - Not built in this release; the model rows stand in the pending list.
+   * - R13
+     - Ground return shared by M1 and M1r.
+     - medium
+     - Kelvin port source_sense at the middle of M1's source plate. The drawn
+       strap to vss is 111.8 um of metal3 (2.5 mohm); with the plate between
+       tap and strap the shared part is about 2.9 mohm. The tap is 1 by 6 um
+       of metal4 (0.28 ohm) and M1r's own strap 1.24 ohm of metal1, all in
+       both schematics as the kit's metal resistors.
+     - ``cal`` on the drawn stack and replica: 10.02 mA at tt and 10.41 mA at
+       ss_cold (``signoff run signoff/replica.toml``). The planted fault that
+       leaves out the tap's via3 fails LVS (``signoff run
+       signoff/pa_stack.toml``, faults).
+   * - R14
+     - Calibration widened the spread at tt.
+     - medium
+     - Each term measured alone (table below); Rs and Rr widened to 8 um.
+     - ``make terms`` and ``make cal300``, results below.
+   * - R15
+     - No crossing of the specification's ranges was run.
+     - medium
+     - ``pa``, ``cal`` and every block bench run at 15 crossings.
+     - ``make crossings``. Eleven cases meet every row. Four miss and could
+       not be mended, and stand in the pending list with their figures (see
+       Crossings below).
+   * - R16
+     - The settle figure compared two adjacent windows.
+     - low
+     - The earlier window now ends 100 ns before the last one.
+     - settle_db is 0.018 to 0.048 dB at the locked corners and at most
+       0.071 dB at the crossings.
+   * - R17
+     - K below 1 (stretch).
+     - low
+     - A bottom-gate stabiliser was tried on the board side: 15 ohm in
+       parallel with 8 pF in series with the gate.
+     - ``kfactor``: K rises from 0.68 to 1.10 to 1.48 to 2.14 over the locked
+       corners, at 0.66 to 0.69 dB less S21 at 2.45 GHz. ``pa`` on
+       ``benches/blocks/blocks.toml``: 17.90 to 17.67 dBm and 41.8 to 41.3 %
+       at tt, 16.17 to 15.90 dBm and 36.9 to 36.2 % at ss_hot, which misses
+       the output row. The stabiliser is not kept.
+
+The extra runs that release 0.1 left out:
+
+- R4. ``cal_final_code`` holds a copy of the analog blocks at the code that
+  calibration found and at one code above, half cell off. At tt the drop on
+  Rs is 0.978 of the drop on Rr at code 31 and 1.028 at code 32, and the two
+  bracket 1 at all 15 crossings, so the search stops on the right code.
+- R7 and R8. ``pa_stack_cout`` gives 0.71 pF in parallel with about 90 ohm at
+  rf_out at 7.35 GHz at tt, and 0.70 to 0.77 pF over the corners and
+  crossings. With 0.71 pF absorbed, the impedance at M4's intrinsic drain is
+  651 - j100 ohm at the third harmonic and 63 + j14 ohm at the fundamental.
+
+Drain and device stress before and after, ``pa``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Run
+     - d4 minimum (V)
+     - d4 fundamental (V)
+     - Vds peak M1 / M2 / M3 / M4 (V)
+     - Output (dBm)
+   * - ss_hot
+     - release 0.1, schematic
+     - 1.12
+     - 2.11
+     - 0.99 / 1.55 / 1.42 / 1.55
+     - 14.93
+   * - ss_hot
+     - release 0.2, extracted
+     - 0.80
+     - 2.43
+     - 1.35 / 1.38 / 1.33 / 1.71
+     - 16.17
+   * - tt
+     - release 0.1, schematic
+     - 0.78
+     - 2.86
+     - 1.18 / 1.84 / 1.68 / 1.78
+     - 17.56
+   * - tt
+     - release 0.2, extracted
+     - 0.63
+     - 2.97
+     - 1.58 / 1.60 / 1.57 / 1.83
+     - 17.90
+   * - ff_cold
+     - release 0.1, schematic
+     - 0.48
+     - 3.58
+     - 1.37 / 2.21 / 2.02 / 1.96
+     - 19.53
+   * - ff_cold
+     - release 0.2, extracted
+     - 0.46
+     - 3.57
+     - 1.82 / 1.86 / 1.85 / 1.93
+     - 19.50
+
+The design runs between the two held vb1 from an ideal source through 5 kohm
+(``pa_stack_rf``, first on the schematic with the sizes changed in a copy,
+then on the extracted stack). Along the way every step that gave the slow
+corner output took it from the fast corner's stress: on the extracted stack,
+C4 of 0.25, 0.20 and 0.17 pF gave 16.08, 15.95 and 15.79 dBm at ss_hot against
+2.05, 1.94 and 1.87 V at ff_cold, about 0.15 dB for every 0.1 V. Raising vb2
+from 0.49 to 0.51 vpa moved that line by about 0.3 dB, which is the margin
+that the release holds. A lower or higher fundamental load (50 to 75 ohm)
+only lost output at ss_hot.
+
+Review of the changed plan
+--------------------------
+
+The changes above (M2 beyond M3's width, vb2 at 0.51 vpa, the retuned output
+network, the extraction with merged fingers and linear well capacitance) went
+to one more reviewer with the specification and the changed plan only, who
+worked by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and result
+   * - C1
+     - The MIM corner moves C2 to C4 by about 13 %, which no locked corner
+       covers. With high capacitors at cold M4 takes more of the swing, with
+       low capacitors at ss_hot the upper gates lose drive.
+     - high
+     - None in this release. The gate capacitors trade ss_hot output against
+       stress at ff_cold (R9), and no single set meets both across the
+       capacitor corner. A cure needs a change of architecture (wider M3 and
+       M4 with the output network retuned again, or a top-gate bias that
+       tracks temperature).
+     - ``make crossings``: 2.16 V at ff, -40 C, high capacitors; 2.05 V at tt,
+       -40 C, high capacitors; 2.20 V at ss, -40 C, 3.6 V; 15.50 dBm at ss,
+       85 C, low capacitors. All four are listed in the pending list.
+   * - C2
+     - The extraction carries each deep n-well as a fixed capacitance of
+       0.38 to 0.50 pF to the substrate, about 0.2 pF more per node than the
+       kit's junction at its bias, and the schematics carry no well junction.
+     - medium
+     - Not mended. The wells are internal nets of pa_stack, and a netlist of
+       our own with the kit's diodes put back fails signoff's check that it is
+       an extraction of the cell. The gate capacitors were sized on the
+       extraction as it is, which loads n1 to n3 more than the silicon would.
+     - No run covers it. The reviewer's phasor estimate is about +0.05 V on
+       M4 at ff_cold with the real junctions.
+   * - C3
+     - The top divider resistor is about 1.46 kohm (0.5 um res_high_po_0p35
+       with its heads), not 0.85 kohm, so with the 5.2 pF tap capacitor the
+       vb4 tap filters at about 21 MHz and passes part of a 40 MHz ripple.
+     - low
+     - None. The ripple row holds with margin.
+     - ``ripple`` at tt on the drawn core: -53.5 dBc against -40 dBc.
+   * - C4
+     - The latch share rises to 0.8 to 1.4 % of Iq with the 0.25 V drop, and
+       M1r's return strap (about 0.3 mV at 200 uA) is a systematic term not in
+       the budget.
+     - low
+     - M1r's own strap (1.24 ohm) is inside the ratio error that
+       ``replica_ratio`` measures and the Rr trim removes. The 0.28 ohm tap in
+       the stack adds about 0.06 mV, under 0.1 % of Iq. The latch is left as it
+       is.
+     - ``make cal300`` and the locked 20-sample row, results below.
+
+Calibration error, term by term
+-------------------------------
+
+Each term was measured on its own at tt with ``make terms`` (100 mismatch
+samples of the block bench, on the drawn replica except ``replica_ratio``,
+which reads M2r by device name and runs on the schematic), and the whole loop
+with ``make cal300`` (300 samples of ``cal`` on the drawn stack and replica).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Bench
+     - Budget
+     - Measured
+   * - Replica against main device
+     - ``replica_ratio``
+     - 2.1 to 2.3 % sigma
+     - 2.30 % sigma
+   * - Latch offset with kickback
+     - ``strongarm_trip``
+     - 1.4 % sigma at a 0.25 V drop
+     - 1.99 mV sigma, 0.80 % of Iq against the 249 mV drop
+   * - Rs against Rr
+     - ``sense_pair``
+     - 0.3 % sigma
+     - 0.24 % sigma
+   * - DAC step at the 31 to 32 carry
+     - ``bias_dac_span``
+     - 0.1 LSB sigma
+     - 0.098 LSB sigma
+   * - Quantization, centred
+     - ``bias_dac_span``
+     - plus or minus half an LSB
+     - LSB 4.9 % of Iq at tt (4.0 to 6.3 % over the crossings)
+
+``make cal300`` at tt gives 9.10 to 10.87 mA over 300 samples, mean 10.00 mA,
+sigma 0.30 mA (2.96 %), and no sample outside 9 to 11 mA. Before calibration
+the same samples spread 1.84 % sigma around 10.52 mA. Calibration removes the
+process and temperature error (8.8 to 12.8 mA at the reset code over the
+corners) but adds the replica's own mismatch, so at tt the calibrated spread
+stays wider than the uncalibrated one, as in the first cut.
+
+Crossings
+---------
+
+``make crossings`` runs ``pa`` and ``cal`` at each case with the drawn stack
+and replica, and every block bench at the same cases (the benches on the core
+rail alone only at the cases that move the core rail, the process or the
+passives). A case is given as process, pad supply, core rail, temperature and
+resistor and capacitor corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Conditions
+     - pa: dBm, %, worst Vds, worst Vgd (V)
+     - cal: mA
+     - Met, mended or listed
+   * - ff_low_supply_cold
+     - ff, 3.0 V, 1.62 V, -40 C, nominal
+     - 17.72, 44.1, 1.79, 1.42
+     - 9.68
+     - met
+   * - ff_low_supply_hot
+     - ff, 3.0 V, 1.62 V, 85 C, nominal
+     - 16.32, 36.2, 1.57, 1.40
+     - 9.78
+     - met
+   * - tt_low_supply_cold
+     - tt, 3.0 V, 1.62 V, -40 C, nominal
+     - 17.38, 42.4, 1.81, 1.45
+     - 9.80
+     - met
+   * - tt_low_supply_hot
+     - tt, 3.0 V, 1.62 V, 85 C, nominal
+     - 16.15, 36.0, 1.62, 1.34
+     - 9.90
+     - met
+   * - ss_rlow_cold
+     - ss, 3.0 V, 1.62 V, -40 C, low
+     - 16.83, 39.3, 1.73, 1.48
+     - 10.07
+     - met
+   * - ss_rlow_hot
+     - ss, 3.0 V, 1.62 V, 85 C, low
+     - 15.50, 32.7, 1.56, 1.37
+     - 10.04
+     - output missed, listed
+   * - ff_rhigh_cold
+     - ff, 3.6 V, 1.98 V, -40 C, high
+     - 19.90, 50.1, 2.16 (M4), 1.71
+     - 9.62
+     - Vds missed, listed
+   * - ff_rhigh_hot
+     - ff, 3.6 V, 1.98 V, 85 C, high
+     - 18.58, 42.2, 1.89, 1.77
+     - 9.79
+     - met
+   * - tt_rhigh_cold
+     - tt, 3.3 V, 1.8 V, -40 C, high
+     - 18.81, 47.3, 2.05 (M4), 1.49
+     - 10.03
+     - Vds missed, listed
+   * - tt_rhigh_hot
+     - tt, 3.3 V, 1.8 V, 85 C, high
+     - 17.63, 40.7, 1.83, 1.54
+     - 10.19
+     - met
+   * - tt_rlow_cold
+     - tt, 3.3 V, 1.8 V, -40 C, low
+     - 18.27, 43.2, 1.85, 1.50
+     - 9.91
+     - met
+   * - tt_rlow_hot
+     - tt, 3.3 V, 1.8 V, 85 C, low
+     - 17.00, 36.6, 1.66, 1.55
+     - 9.87
+     - met
+   * - tt_high_supply_low_core
+     - tt, 3.6 V, 1.62 V, 27 C, nominal
+     - 18.83, 43.8, 1.95, 1.71
+     - 10.28
+     - met
+   * - ff_hot_low_core
+     - ff, 3.6 V, 1.62 V, 85 C, high
+     - 18.58, 42.2, 1.89, 1.77
+     - 9.74
+     - met
+   * - ss_cold_high_supply
+     - ss, 3.6 V, 1.62 V, -40 C, high
+     - 19.57, 48.6, 2.20 (M4), 1.64
+     - 10.50
+     - Vds missed, listed
+
+Settling stays within 0.071 dB and every well junction at least 0.099 V
+reverse at every case. Of the block benches, the 10 mA point of the DAC lies
+between codes 26.2 and 38.2, the worst settling error of a search trial is
+0.14 LSB (ff_hot_low_core), the latch trips within its 1 mV step, the replica
+ratio error stays within 1 % but for ss_cold_high_supply (-1.37 %), M2r keeps
+at least 0.114 V over saturation, the sense pair stays at 0.52 % (the Rr trim),
+the stack's output capacitance lies between 0.71 and 0.77 pF, and the search
+stops on the code whose Rs drop is just under Rr's at every case.
+
+No case was mended, so none was added as a corner of the sign-off
+configuration. The four misses share the cause that C1 above describes, and
+stand in the pending list with their figures.
