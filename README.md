@@ -29,47 +29,72 @@ the quiescent current is 10 mA at any corner.
 
 ## Results
 
-Release 0.1 is the whole macro at transistor level with its logic co-simulated, on schematics
-with estimated wire loads. Every figure below is from the schematic and comes from one
-`signoff run signoff/napstak.toml` (the run that `make test` makes), on 2026-12-20, through the
-bench named in its row. The limits are the specification's.
+Release 0.2 closes the corners and draws the core. pa_stack and replica are laid out in Magic,
+clean in DRC and LVS, and every figure below is simulated with those two blocks extracted from
+their layouts (capacitance only) and the bias DAC, gate bias divider and latch as schematics. The
+figures come from `signoff run signoff/napstak.toml` (the run that `make test` makes) on
+2026-12-20, through the bench named in each row. The limits are the specification's.
 
 | Figure | Limit | tt | Worst other corner | Bench |
 |---|---|---|---|---|
-| Output power at 2.45 GHz | at least 16 dBm | 17.56 dBm | 14.93 dBm at ss_hot, unmet | pa |
-| Drain efficiency at 2.45 GHz | at least 30 % | 44.1 % | 34.1 % at ss_hot | pa |
-| Output power at 2.2 and 2.7 GHz | at least 15 dBm | 17.86, 17.15 dBm | tt only | pa |
-| Drain efficiency at 2.2 and 2.7 GHz | at least 25 % | 47.3, 39.8 % | tt only | pa |
-| Peak Vds of any device | at most 2.0 V | 1.84 V (M2) | 2.21 V (M2) at ff_cold, unmet | pa |
-| Peak Vgd of any device | at most 2.0 V | 1.47 V (M1) | 1.61 V (M2) at ff_cold | pa |
-| Supply power, vpa and vcore | at most 240 mW | 130.4 mW | tt only | pa |
-| Least well reverse bias | at least 0 V | 0.128 V | 0.085 V at ss_cold | pa |
-| Power change, last two windows | at most 0.1 dB | 0.003 dB | 0.006 dB at ff_cold | pa |
-| Quiescent current, calibrated | 9 to 11 mA | 9.90 mA | 10.29 mA at ss_cold | cal |
-| Same, 20 mismatch samples | 9 to 11 mA | 9.58 to 10.72 mA | tt only | cal |
-| Quiescent current at the reset code | printed | 9.90 mA | 8.32 to 12.01 mA | cal |
-| Spread before calibration, sigma/mean of 20 samples | printed | 1.74 % | tt only | cal |
-| Spur from 20 mV, 40 MHz ripple | at most -40 dBc | -55.1 dBc | tt only | ripple |
-| Stability factor K, 0.1 to 10 GHz (stretch) | above 1 | 0.41 | 0.14 at ss_cold, unmet | kfactor |
+| Output power at 2.45 GHz | at least 16 dBm | 17.90 dBm | 16.17 dBm at ss_hot | pa |
+| Drain efficiency at 2.45 GHz | at least 30 % | 41.8 % | 36.9 % at ss_hot | pa |
+| Output power at 2.2 and 2.7 GHz | at least 15 dBm | 18.03, 17.41 dBm | tt only | pa |
+| Drain efficiency at 2.2 and 2.7 GHz | at least 25 % | 42.0, 36.5 % | tt only | pa |
+| Peak Vds of any device | at most 2.0 V | 1.83 V (M4) | 1.93 V (M4) at ff_cold | pa |
+| Peak Vgd of any device | at most 2.0 V | 1.52 V (M1) | 1.78 V (M1) at ff_hot | pa |
+| Supply power, vpa and vcore | at most 240 mW | 148.5 mW | tt only | pa |
+| Least well reverse bias | at least 0 V | 0.167 V | 0.104 V at ss_cold | pa |
+| Power change over the last 100 ns | at most 0.1 dB | 0.037 dB | 0.048 dB at ss_hot | pa |
+| Quiescent current, calibrated | 9 to 11 mA | 10.02 mA | 9.66 to 10.41 mA | cal |
+| Same, 20 mismatch samples | 9 to 11 mA | 9.41 to 10.39 mA | tt only | cal |
+| Quiescent current at the reset code | printed | 10.52 mA | 8.82 to 12.84 mA | cal |
+| Spread before calibration, sigma/mean of 20 samples | printed | 1.71 % | tt only | cal |
+| Spur from 20 mV, 40 MHz ripple | at most -40 dBc | -53.5 dBc | tt only | ripple |
+| Stability factor K, 0.1 to 10 GHz (stretch) | above 1 | 0.91 | 0.68 at ss_cold, unmet | kfactor |
+| Area of the stack with its gate capacitors | printed | 23,280 um2 | | layout |
+| Area of the replica | printed | 3,911 um2 | | layout |
 
-Unmet rows and parts not built yet stand in `signoff/pending` with their figures and reasons.
-At tt K is lowest near 1.1 GHz, below the band, and the largest small-signal gain over the sweep
-is 17.9 dB. The stretch row gates nothing. With its real 50 ohm terminations the pa run settles to within
-0.006 dB at every corner.
+Each drawn block also has its own configuration. `signoff run signoff/pa_stack.toml` gives 16.17
+to 19.50 dBm over tt, ss_hot and ff_cold with the stack extracted, and
+`signoff run signoff/replica.toml` gives 9.74 to 10.41 mA over tt, ss_cold and ff_hot_low_core
+with the replica extracted. Both end in SIGNOFF PASS, and each catches its planted fault.
+
+Outside CI, `make cal300` calibrates 300 mismatch samples at tt: 9.10 to 10.87 mA, sigma 2.96 %,
+none outside 9 to 11 mA. `make crossings` runs the macro and every block bench at 15 crossings
+of the specification's ranges. Four of them miss (2.05 to 2.20 V on M4 with high capacitors at
+cold, 15.50 dBm at ss, 85 C with low capacitors) and stand in `signoff/pending` with their
+figures. The design review (doc/design_review.rst) gives the crossings table, the calibration
+terms and the runs behind every fix.
+
+K stays below 1 at four of the five corners. A bottom-gate stabiliser brought it above 1.48 at
+every corner but cost 0.27 dB at ss_hot, where the output row would fail, so it is not kept.
 
 The macro holds no feedback amplifier and no self-biased block. The DAC's mirror runs from the
 bench's ibias and the upper gate biases come from a resistor divider, so no start-up or loop
 stability run applies.
 
-CPU time of one run on one thread at tt, as `/usr/bin/time` gave it for `signoff sim` with one
-job, including about 1 s of set-up:
+| pa_stack | replica |
+|---|---|
+| ![pa_stack layout](doc/img/pa_stack.png) | ![replica layout](doc/img/replica.png) |
+
+The images are made from the GDS by `make images` (layout/render.py).
+
+CPU time of one ngspice run at tt on one thread, as `/usr/bin/time` gave it for the decks of the
+sign-off run:
 
 | Bench | CPU time | Plan |
 |---|---|---|
-| pa | 44 s | 120 s |
-| cal | 6 s | 20 s |
-| ripple | 85 s | 240 s |
-| kfactor | 9 s | 30 s |
+| pa, drawn core | 87 s | 120 s |
+| pa, all schematic | 70 s | |
+| cal | 7 s | 20 s |
+| ripple | 122 s | 240 s |
+| kfactor | 18 s | 30 s |
+
+Magic's own netlist of the stack keeps its 1,100 fingers apart and one pa run on it did not
+finish in 30 minutes, so the stack is signed off on an extraction of the project's own
+(layout/extract_pa_stack.tcl) that merges the parallel fingers. It matches the schematic and
+keeps all of Magic's capacitance. `.ci/run` took CI_WALL on 8 cores.
 
 ## Use
 
@@ -78,17 +103,21 @@ make          # the pa bench at tt, through signoff sim, with its figures
 make test     # builds everything from source and runs signoff run on each configuration
 ```
 
-`make cal`, `make ripple` and `make kfactor` run the other benches at tt. The block benches run
-one at a time through `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER`.
+`make cal`, `make ripple` and `make kfactor` run the other benches at tt. `make layout` draws
+and extracts the stack and the replica, and `make images` renders them. The block benches run
+one at a time through `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER`, and
+`make terms`, `make cal300` and `make crossings` make the design runs that the design review
+records.
 
 ## Tools
 
 The project needs the `signoff` command, which is the project's sign-off. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is on the pending list
-`signoff/pending`. It also needs ngspice 45 with XSPICE, Verilator (through `ngspice vlnggen`)
-and the SKY130 PDK under `PDK_ROOT`. ngspice 45's d_cosim model can drop the first change of an
-output pin, so the d_cosim shell of the logic drives every pin high and low once before the logic
-takes over (Design failures, "Co-simulated outputs dropped a change").
+`signoff/pending`. It also needs ngspice 45 with XSPICE, Verilator (through `ngspice vlnggen`),
+Magic and the SKY130 PDK under `PDK_ROOT`, and KLayout's Python module for the images. ngspice 45's
+d_cosim model can drop the first change of an output pin, so the d_cosim shell of the logic drives
+every pin high and low once before the logic takes over (Design failures, "Co-simulated outputs
+dropped a change").
 
 ## Layout of the repository
 
@@ -97,8 +126,10 @@ takes over (Design failures, "Co-simulated outputs dropped a change").
 | `cells/` | one SPICE subcircuit per block: pa_stack, bias_dac, gate_bias, replica, strongarm |
 | `napstak.spice` | top netlist joining the cells and the co-simulated logic |
 | `rtl/` | calibration logic in SystemVerilog and its d_cosim shell |
-| `benches/` | the decks behind the rows (pa, cal, ripple, kfactor) |
+| `benches/` | the decks behind the rows (pa, cal, ripple, kfactor) and the crossings configuration |
 | `benches/board/` | input match, output network and bench sources |
 | `benches/blocks/` | block benches for design and the design review's tests |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design failures |
+| `signoff/` | sign-off configurations of the macro and the two drawn blocks, the locked limits and the pending list |
+| `layout/` | Magic scripts of the drawn blocks, the stack's own extraction and the image renderer |
+| `tests/faults/` | planted faults, each a patch that signoff applies to a copy |
+| `doc/` | design review, design failures and the layout images |
