@@ -11,12 +11,13 @@ vtick tick 0 pulse(0 1 {rf_start} 4p 4p 0 8p)
 rtick tick 0 1k
 
 * THIRD-HARMONIC LOAD
-* A copy of the output network with the stack's output capacitance (0.71 pF at
-* 7.35 GHz, pa_stack_cout at tt) gives the impedance at M4's intrinsic drain.
+* A copy of the output network with the drawn stack's output capacitance
+* (0.73 pF at 7.35 GHz, pa_stack_cout at tt) gives the impedance at M4's
+* intrinsic drain. The network itself was tuned for 0.71 pF.
 xout_z drain_z vpa_z load_z output_network
 vpa_z vpa_z 0 0
 rload_z load_z 0 50
-cout_z drain_z 0 0.71p
+cout_z drain_z 0 0.73p
 iz 0 drain_z dc 0 ac 1
 
 .control

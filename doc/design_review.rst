@@ -209,10 +209,14 @@ The extra runs that release 0.1 left out:
   calibration found and at one code above, half cell off. At tt the drop on
   Rs is 0.978 of the drop on Rr at code 31 and 1.028 at code 32, and the two
   bracket 1 at all 15 crossings, so the search stops on the right code.
-- R7 and R8. ``pa_stack_cout`` gives 0.71 pF in parallel with about 90 ohm at
-  rf_out at 7.35 GHz at tt, and 0.70 to 0.77 pF over the corners and
-  crossings. With 0.71 pF absorbed, the impedance at M4's intrinsic drain is
-  651 - j100 ohm at the third harmonic and 63 + j14 ohm at the fundamental.
+- R7 and R8. ``pa_stack_cout`` gives 0.73 pF in parallel with about 90 ohm at
+  rf_out at 7.35 GHz at tt on the drawn stack, and 0.71 to 0.77 pF over the
+  corners and crossings. The output network was tuned for the 0.71 pF of the
+  schematic stack. With the drawn stack's 0.73 pF, ``pa`` gives 419 - j322 ohm at
+  M4's intrinsic drain at the third harmonic, against 651 - j100 ohm with
+  0.71 pF. A retune for 0.73 pF moved no row by more than 0.06 dB or 3 mV
+  (``pa_stack_rf`` on the extracted stack), so the rows do not hang on the
+  exact small-signal open.
 
 Drain and device stress before and after, ``pa``:
 

@@ -126,10 +126,15 @@ design runs behind each step are summarised in the design review (R9).
 Output network tuned for an assumed capacitance
 -----------------------------------------------
 The output network absorbed 0.39 pF at M4's drain, a figure carried over from
-the first cut and never measured. ``pa_stack_cout`` gives 0.71 pF at rf_out at
-7.35 GHz at tt (0.70 to 0.72 pF over the corners). Retuning the choke and the
-second-harmonic trap for 0.71 pF lowered the drain peak at ff_cold, since the
-third harmonic is no longer pulled off its open.
+the first cut and never measured. ``pa_stack_cout`` gave 0.71 pF at rf_out at
+7.35 GHz at tt on the schematic of that time (0.70 to 0.72 pF over the
+corners). Retuning the choke and the second-harmonic trap for 0.71 pF lowered
+the drain peak at ff_cold, since the third harmonic is no longer pulled off
+its open. The drawn stack gives 0.73 pF at tt (0.71 to 0.76 pF over the
+corners). A retune for 0.73 pF moved ss_hot by -0.06 dB and the ff_cold Vds
+peak by -3 mV in ``pa_stack_rf`` on the extracted stack, so the network stays
+as it is. The small-signal third-harmonic impedance is far more sensitive:
+651 - j100 ohm with 0.71 pF absorbed, 419 - j322 ohm with 0.73 pF.
 
 Divider taps moved together
 ---------------------------

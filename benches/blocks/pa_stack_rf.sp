@@ -34,7 +34,7 @@ RL load 0 50
 XONZ dz vpaz loadz output_network
 VPAZ vpaz 0 0
 RLZ loadz 0 50
-COUTZ dz 0 0.71p $ output capacitance at 7.35 GHz from pa_stack_cout
+COUTZ dz 0 0.73p $ drawn stack's output capacitance at 7.35 GHz from pa_stack_cout
 IZ 0 dz dc 0 ac 1
 
 .control

@@ -6,7 +6,8 @@ RCH vpa drain 1.49k $ choke loss, Q = 30 at 2.45 GHz
 
 * SECOND HARMONIC SHORT
 * With the choke it also tunes out the stack's output capacitance at 3 f0, so the trap below sees an open.
-* 0.71 pF is the capacitance at rf_out at 7.35 GHz from the pa_stack_cout bench at tt.
+* Tuned for 0.71 pF at rf_out at 7.35 GHz, the schematic stack's at tt (pa_stack_cout). The drawn
+* stack gives 0.73 pF, and a retune for it moved no row by more than 0.06 dB or 3 mV.
 L2 drain t2 1.51n
 R2 t2 t2c 0.775 $ Q = 30 at 2.45 GHz
 C2 t2c 0 0.698p

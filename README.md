@@ -91,10 +91,11 @@ sign-off run:
 | ripple | 122 s | 240 s |
 | kfactor | 18 s | 30 s |
 
-Magic's own netlist of the stack keeps its 1,100 fingers apart and one pa run on it did not
-finish in 30 minutes, so the stack is signed off on an extraction of the project's own
-(layout/extract_pa_stack.tcl) that merges the parallel fingers. It matches the schematic and
-keeps all of Magic's capacitance. `.ci/run` took CI_WALL on 8 cores.
+Magic's own netlist of the stack keeps its 1,100 fingers apart and one pa run on it did not finish
+in 30 minutes, so the stack is signed off on an extraction of the project's own
+(layout/extract_pa_stack.tcl) that merges the parallel fingers. It matches the schematic and keeps
+all of Magic's capacitance. `.ci/run` took 483 s of wall time on 8 cores in a fresh clone with an
+empty HOME.
 
 ## Use
 
