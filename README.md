@@ -58,7 +58,9 @@ figures come from `signoff run signoff/napstak.toml` (the run that `make test` m
 Each drawn block also has its own configuration. `signoff run signoff/pa_stack.toml` gives 16.17
 to 19.50 dBm over tt, ss_hot and ff_cold with the stack extracted, and
 `signoff run signoff/replica.toml` gives 9.74 to 10.41 mA over tt, ss_cold and ff_hot_low_core
-with the replica extracted. Both end in SIGNOFF PASS, and each catches its planted fault.
+with the replica extracted. Both end in SIGNOFF PASS. The stack's configuration also catches the
+planted layout fault (the Kelvin tap's via left out, caught by LVS), and the macro's the planted
+circuit fault (the latch inputs swapped, caught by the calibration row).
 
 Outside CI, `make cal300` calibrates 300 mismatch samples at tt: 9.10 to 10.87 mA, sigma 2.96 %,
 none outside 9 to 11 mA. `make crossings` runs the macro and every block bench at 15 crossings
