@@ -154,8 +154,8 @@ and replica extracted from their layouts and the other blocks as schematics.
      - high
      - vb2 at 0.51 vpa needed the plan's alternative: Rs drop cut to 0.25 V
        (two 14.03 um segments), latch offset then 0.8 % of Iq.
-     - ``replica_ratio`` at ff_hot_low_core: M2r 0.114 V above saturation,
-       ratio error -0.62 %. ``signoff run signoff/replica.toml`` at that
+     - ``replica_ratio`` at ff_hot_low_core, schematic: M2r 0.114 V above
+       saturation, ratio error -0.62 %. ``signoff run signoff/replica.toml`` at that
        corner: 9.74 mA.
    * - R11, R12
      - The model cannot fail, and its CPU time.
@@ -199,16 +199,17 @@ and replica extracted from their layouts and the other blocks as schematics.
        parallel with 8 pF in series with the gate.
      - ``kfactor``: K rises from 0.68 to 1.10 to 1.48 to 2.14 over the locked
        corners, at 0.66 to 0.69 dB less S21 at 2.45 GHz. ``pa`` on
-       ``benches/blocks/blocks.toml``: 17.90 to 17.67 dBm and 41.8 to 41.3 %
+       ``benches/blocks/blocks.toml`` with the drawn core: 17.90 to 17.67 dBm and 41.8 to 41.3 %
        at tt, 16.17 to 15.90 dBm and 36.9 to 36.2 % at ss_hot, which misses
        the output row. The stabiliser is not kept.
 
 The extra runs that release 0.1 left out:
 
-- R4. ``cal_final_code`` holds a copy of the analog blocks at the code that
-  calibration found and at one code above, half cell off. At tt the drop on
-  Rs is 0.978 of the drop on Rr at code 31 and 1.028 at code 32, and the two
-  bracket 1 at all 15 crossings, so the search stops on the right code.
+- R4. ``cal_final_code``, with the stack and replica extracted, holds a copy
+  of the analog blocks at the code that calibration found and at one code
+  above, half cell off. At tt the drop on Rs is 0.978 of the drop on Rr at
+  code 31 and 1.028 at code 32, and the two bracket 1 at all 15 crossings,
+  so the search stops on the right code.
 - R7 and R8. ``pa_stack_cout`` gives 0.73 pF in parallel with about 90 ohm at
   rf_out at 7.35 GHz at tt on the drawn stack, and 0.71 to 0.77 pF over the
   corners and crossings. The output network was tuned for the 0.71 pF of the
@@ -265,6 +266,17 @@ Drain and device stress before and after, ``pa``:
      - 3.57
      - 1.82 / 1.86 / 1.85 / 1.93
      - 19.50
+
+The waveforms behind the release 0.2 rows were read at ss_hot, ff_cold and
+ff_hot on the decks of the sign-off run (drawn core), with the bias nodes
+saved as well: the drain at d4, each device's Vds and Vgd over the last two
+periods, and vb1 to vb4 from the RF start. The four Vds waveforms peak
+together at the drain peak, M4's the highest at every corner, and the largest
+Vgd is M1's at the drain peak (-1.76 V at the fast corners). vb2 and vb3 dip
+by up to 0.11 V when the RF starts and are back within 5 mV of their earlier
+values by the last window. vb1 carries 60 to 80 mV of RF from g1 through the
+feed resistor, which reaches the replica's gate but not the calibration, since
+the code is final before the RF starts.
 
 The design runs between the two held vb1 from an ideal source through 5 kohm
 (``pa_stack_rf``, first on the schematic with the sizes changed in a copy,
@@ -357,7 +369,7 @@ with ``make cal300`` (300 samples of ``cal`` on the drawn stack and replica).
    * - Latch offset with kickback
      - ``strongarm_trip``
      - 1.4 % sigma at a 0.25 V drop
-     - 1.99 mV sigma, 0.80 % of Iq against the 249 mV drop
+     - 1.98 mV sigma, 0.80 % of Iq against the 249 mV drop
    * - Rs against Rr
      - ``sense_pair``
      - 0.3 % sigma

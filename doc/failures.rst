@@ -130,11 +130,12 @@ the first cut and never measured. ``pa_stack_cout`` gave 0.71 pF at rf_out at
 7.35 GHz at tt on the schematic of that time (0.70 to 0.72 pF over the
 corners). Retuning the choke and the second-harmonic trap for 0.71 pF lowered
 the drain peak at ff_cold, since the third harmonic is no longer pulled off
-its open. The drawn stack gives 0.73 pF at tt (0.71 to 0.76 pF over the
-corners). A retune for 0.73 pF moved ss_hot by -0.06 dB and the ff_cold Vds
+its open. On the extracted stack ``pa_stack_cout`` gives 0.73 pF at tt (0.71
+to 0.76 pF over the corners). A retune for 0.73 pF moved ss_hot by -0.06 dB and the ff_cold Vds
 peak by -3 mV in ``pa_stack_rf`` on the extracted stack, so the network stays
-as it is. The small-signal third-harmonic impedance is far more sensitive:
-651 - j100 ohm with 0.71 pF absorbed, 419 - j322 ohm with 0.73 pF.
+as it is. The small-signal third-harmonic impedance that ``pa`` prints at tt
+on the extracted stack is far more sensitive: 651 - j100 ohm with 0.71 pF
+absorbed, 419 - j322 ohm with 0.73 pF.
 
 Divider taps moved together
 ---------------------------
@@ -148,15 +149,15 @@ Replica headroom at high pad supply and low core rail
 -----------------------------------------------------
 With vb2 at 0.49 vpa and a 0.35 V drop on Rs, M2r kept only 0.073 V above its
 saturation voltage at ff, 85 C, high resistors, vpa 3.6 V and vcore 1.62 V
-(``replica_ratio`` at ff_hot_low_core). Rs and Rr were shortened for a 0.25 V
-drop, which keeps 0.114 V at vb2 = 0.51 vpa. The latch offset (1.99 mV sigma)
-is then 0.8 % of Iq.
+(``replica_ratio`` at ff_hot_low_core, schematic). Rs and Rr were shortened for a 0.25 V
+drop, which keeps 0.114 V at vb2 = 0.51 vpa. The latch offset (1.98 mV sigma,
+``strongarm_trip`` with 100 samples, schematic) is then 0.8 % of Iq.
 
 Stale replica trim
 ------------------
 Rr was 0.21 % shorter than Rs, set for the first cut's ratio error. After M2
 and M2r grew and the replica's source strap was drawn, ``replica_ratio`` gave
--0.50 % at tt, so Rr is now 0.5 % shorter than Rs.
+-0.50 % at tt on the schematic, so Rr is now 0.5 % shorter than Rs.
 
 Extracted stack too slow to simulate
 ------------------------------------
@@ -173,10 +174,12 @@ Magic extracts no pw2dn or ps2dn diode, and LVS refuses them in the schematic,
 so the schematics lost their diode instances when the blocks were drawn. The
 extracted netlists carry the deep n-wells as fixed area capacitance (about
 0.29 to 0.50 pF per well to the substrate), roughly twice the kit's junction
-capacitance at the reverse bias they see. A netlist of our own with the kit's
+capacitance at the reverse bias they see, by hand calculation from the kit's
+ps2dn model. A netlist of our own with the kit's
 diodes put back fails signoff's check that it is an extraction of the cell.
 The extra load on n1 to n3 gave M4 a larger share of the swing than on the
-schematic (2.04 V at ff_cold), so the gate capacitors were sized again on the
+schematic (2.04 V at ff_cold in ``pa`` with the stack and replica extracted,
+before the resizing), so the gate capacitors were sized again on the
 extracted stack. The well bias figure still reads the node voltages.
 
 Stack rows too long for the caps
