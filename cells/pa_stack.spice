@@ -46,6 +46,6 @@ RDN4 pw4 dnw4 sky130_fd_pr__res_generic_m1 w=1.2 l=1.6
 * Magic extracts no pw2dn or ps2dn device, and LVS refuses a device that the
 * layout lacks, so the schematic holds no well diode. The extraction gives each
 * junction as a capacitor from its drawn area and perimeter (deep n-wells of
-* 118.4 um by 10.4 um for M1 and 154.4 um by 10.4 um for M2..M4).
+* 118.4 um by 10.4 um for M1, 202.4 um for M2 and 154.4 um for M3 and M4).
 
 .ends

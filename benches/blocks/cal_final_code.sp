@@ -10,16 +10,7 @@ vvpa vpa 0 {vdd}
 vvcore vcore 0 {vcore}
 
 * ANALOG COPY AT A FIXED CODE
-xcopy rf_in_s rf_out_s vpa vcore 0 iref_s ibias_s 0 comp_s d5_s d4_s d3_s d2_s d1_s d0_s half_s
-+ napstak_analog
-xcurrents_s iref_s ibias_s bias_currents
-vd0 d0_s 0 0
-vd1 d1_s 0 0
-vd2 d2_s 0 0
-vd3 d3_s 0 0
-vd4 d4_s 0 0
-vd5 d5_s 0 0
-vhalf half_s 0 0
+.include $ROOT/benches/board/fixed_code_copy.spice
 rsource_s rf_src_s 0 50
 xmatch_s rf_src_s rf_in_s input_match
 vchoke_s vpa choke_s 0
