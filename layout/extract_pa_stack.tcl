@@ -36,7 +36,17 @@ foreach line $lines {
         set line [format "%s w=%g nf=%d l=%s ad=%g as=%g pd=%g ps=%g" $head [expr {$w * $count}] $count $l \
             [expr {$ad * $count}] [expr {$as * $count}] [expr {$pd * $count}] [expr {$ps * $count}]]
     }
+    if {[regexp {sky130_fd_pr__nfet_01v8 .* M=} $line]} {
+        set missed $line
+    }
     puts $file $line
 }
 close $file
+
+# A merged fet that the pattern missed would keep a single finger's mismatch,
+# so the netlist is removed and the make rule fails on it.
+if {[info exists missed]} {
+    puts stderr "extract_pa_stack: merged fet left as one finger: $missed"
+    file delete pa_stack.spice
+}
 quit -noprompt
