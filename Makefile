@@ -2,6 +2,7 @@
 
 SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
+PYTHON ?= python3
 CONFIG := signoff/napstak.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sar_cal_cosim.sv rtl/sar_cal.sv
@@ -18,7 +19,7 @@ BLOCK_BENCHES := pa_stack_rf pa_stack_cout sense_pair cal_settle cal_final_code
 CORE_BENCHES := bias_dac_span bias_dac_settle strongarm_trip
 CORE_CROSSINGS := ss_rlow_cold,ss_rlow_hot ff_rhigh_cold,ff_rhigh_hot tt_rhigh_cold,tt_rhigh_hot,tt_rlow_cold,tt_rlow_hot
 
-.PHONY: all pa cal ripple kfactor cosim layout images lint test signoff cal300 terms crossings clean
+.PHONY: all pa cal ripple kfactor model logic logic_reset flow cosim layout images datasheet lint pytest test signoff cal300 terms crossings clean
 
 all: pa
 
@@ -54,8 +55,16 @@ images: $(LAYOUTS)
 	for cell in $(DRAWN); do $(PYTHON_EXE) layout/render.py build/layout/$$cell.gds doc/img/$$cell.png || exit 1; done
 
 # ONE BENCH AT TT
-pa cal ripple kfactor: $(COSIM) $(LAYOUTS) $(EXTRACTED)
+pa cal ripple kfactor model: $(COSIM) $(LAYOUTS) $(EXTRACTED)
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
+
+logic logic_reset flow:
+	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
+
+# DATASHEET
+# Plots from the last whole sign-off run of the macro and the model it fitted.
+datasheet:
+	$(PYTHON) doc/plots.py build/signoff/napstak doc/img
 
 # DESIGN RUNS, RECORDED IN THE DOCUMENTATION
 cal300: $(COSIM) $(LAYOUTS) $(EXTRACTED)
@@ -79,6 +88,9 @@ crossings: $(COSIM) $(LAYOUTS) $(EXTRACTED)
 lint:
 	verilator --lint-only -Wall --top-module sar_cal_cosim $(RTL)
 
+pytest:
+	$(PYTHON) -m pytest -q tests/model
+
 # WHOLE SIGN-OFF
 signoff: $(COSIM) $(LAYOUTS) $(EXTRACTED)
 	@status=0; for config in $(CONFIGS); do \
@@ -87,7 +99,7 @@ signoff: $(COSIM) $(LAYOUTS) $(EXTRACTED)
 	cat signoff/pending; \
 	exit $$status
 
-test: lint signoff
+test: lint pytest signoff
 
 clean:
 	rm -rf build
