@@ -27,6 +27,21 @@ foreach bit code5 code4 code3 code2 code1 code0
   let weight = weight/2
 end
 
+* SEARCH TRACE
+* The code just after each falling edge from the first trial on, for the datasheet
+let edge = 1
+foreach moment 3.3u 4.3u 5.3u 6.3u 7.3u 8.3u 9.3u
+  let trial_code = 0
+  let weight = 32
+  foreach bit code5 code4 code3 code2 code1 code0
+    meas tran level find v($bit) at=$moment
+    let trial_code = trial_code + weight*(level gt core_v/2)
+    let weight = weight/2
+  end
+  echo "trace{$&edge}_code = $&trial_code"
+  let edge = edge + 1
+end
+
 if done_v lt core_v/2
   echo "calibration did not finish"
   quit
