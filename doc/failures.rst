@@ -187,3 +187,31 @@ Stack rows too long for the caps
 At 400 fingers M2's row reached under C2 and under RF3's column, and the n2
 plate shorted to the g3 route's landing (LVS). C2 is now anchored 20 um left of
 M2's row, RF3 stands above its gate route, and C3 and C4 moved 4 um right.
+
+Bias error taken as an input shift
+----------------------------------
+The model first applied the small-signal gain change of a bias error as a
+shift of the drive along the AM-AM curve. At 6 dBm that predicted -0.14 dB for
+the stack at 10.0 mA against 10.54 mA, where the transistors move by 0.02 dB.
+Four runs at fixed codes held at 6 dBm (build/model_dev/codes, extracted stack,
+tt) gave 17.62, 17.79, 17.94 and 18.10 dBm at 5.2, 7.7, 10.5 and 14.8 mA, so the
+large-signal output moves by only about 5 % of the small-signal gain change:
+the driven stack sets its own average current. The model now takes the share
+left at drive from a code step in the ramp transient and lets it fall as
+1 / (1 + (a/a_bias)^2) with the source amplitude a.
+
+Code step slower than its window
+--------------------------------
+The first code step (32 to 24 at 6 dBm) was read from the last window of its
+100 ns and gave -0.09 dB, half of what the fixed-code runs give. The output
+still fell with a time constant near 80 ns, because the bottom gate follows
+the DAC through its output resistance. The bench now fits one time constant
+to the windows after the step and takes the settled value (-0.18 dB at tt).
+
+Model decks without the kit's compatibility mode
+------------------------------------------------
+The model's decks first failed with "could not find a valid modelname" on the
+extracted stack's wide fets. ngspice needs ``set ngbehavior=hsa`` for SKY130's
+binned models, which signoff writes into the start-up file that
+SPICE_USERINIT_DIR names. The model bench runs under signoff, which sets it;
+a run by hand must set it too.

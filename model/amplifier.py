@@ -34,11 +34,13 @@ class Amplifier:
 
     The transducer gain and the insertion phase are polynomials of the
     available input power around p_ref, taken at the fixed code's current
-    iq_ref and the corner's supply vpa_ref. A supply change scales the curve
-    along the line of unit slope, as the drain swing scales with vpa - v_knee,
-    and adds a phase pushing. A bias change moves the small-signal gain by
-    bias_gain_db(iq) - bias_gain_db(iq_ref), of which the share
-    1 / (1 + (a/a_bias)^2) is left at a source amplitude a.
+    iq_ref and the corner's supply vpa_ref. The ramp that they are fitted to
+    outruns the stack's self-bias, so the settled gain and phase at p_ref are
+    reached by a correction that fades towards small drive as the bias share
+    grows. A supply change scales the curve along the line of unit slope, as
+    the drain swing scales with vpa - v_knee, and adds a phase pushing. A bias
+    change moves the small-signal gain by bias_gain_db(iq) - bias_gain_db(iq_ref),
+    of which the share 1 / (1 + (a/a_bias)^2) is left at a source amplitude a.
     """
 
     gain_coefficients: np.ndarray      # dB, lowest order first, in (p - p_ref)/p_scale
@@ -52,6 +54,8 @@ class Amplifier:
     iq_ref: float                      # mA
     bias_coefficients: np.ndarray      # dB, small-signal gain in ln(iq/iq_ref)
     a_bias: float                      # V, source amplitude where half the bias error is left
+    settle_gain_db: float = 0.0        # settled against ramp gain at p_ref, before the fade
+    settle_phase_deg: float = 0.0
 
     def fitted(self, available):
         """Drive as the polynomials take it, held at the edges of the fitted range.
@@ -61,11 +65,16 @@ class Amplifier:
         """
         return (np.clip(available, *self.p_range) - self.p_ref)/self.p_scale
 
+    def settling(self, available):
+        return 1 - self.bias_share(np.clip(available, *self.p_range))
+
     def gain_db(self, available):
-        return np.polynomial.polynomial.polyval(self.fitted(available), self.gain_coefficients)
+        return (np.polynomial.polynomial.polyval(self.fitted(available), self.gain_coefficients)
+                + self.settle_gain_db*self.settling(available))
 
     def phase_deg(self, available):
-        return np.polynomial.polynomial.polyval(self.fitted(available), self.phase_coefficients)
+        return (np.polynomial.polynomial.polyval(self.fitted(available), self.phase_coefficients)
+                + self.settle_phase_deg*self.settling(available))
 
     def supply_shift_db(self, vpa):
         """Scale of the drain swing at vpa against vpa_ref, in dB."""

@@ -18,13 +18,12 @@ CODE_REF = 32                    # fixed code of the ramp, half cell on
 CODE_LOW = 24                    # code of the step
 
 # RAMP TIMING
-# As in model/decks/ramp.sp: the rising ramp, the held drive before the code
-# step at 550 ns, the lower code before 650 ns and the lower supply after.
+# As in model/decks/ramp.sp: the rising ramp, then at 6 dBm the held drive
+# from 450 ns, the lower code from 550 ns and the lower supply from 650 ns,
+# each read after a 4 ns edge in windows of 10 periods.
 RAMP = (20e-9, 440e-9)
-WINDOW = 20/FREQUENCY
-HELD = (550e-9 - WINDOW, 550e-9)
-CODE_STEP = (554e-9, 650e-9)
-SUPPLY_STEP = (800e-9 - WINDOW, 800e-9)
+WINDOW = 10/FREQUENCY
+STEPS = {"held": (454e-9, 550e-9), "code": (554e-9, 650e-9), "supply": (654e-9, 800e-9)}
 VPA_STEP = -0.3
 
 SETTINGS = {
@@ -41,19 +40,23 @@ def corner_model(folder, root, header, netlist, vpa):
         (prepare("benches/pa.sp", root, header, netlist, folder), "code"),
     ]
     _, bias_log, macro_log = run_all(decks, folder)
+    return analyse(folder, bias_log, macro_log, vpa)
 
+
+def analyse(folder, bias_log, macro_log, vpa):
+    """Model, macro figures and fitted points from the runs' outputs in a folder."""
     time, (source, load) = waveforms(Path(folder, "ramp.txt"), ["v(gen)", "v(load)"])
     ramp = ramp_points(time, source, load, FREQUENCY, *RAMP)
-    held = transfer(time, source, load, FREQUENCY, *HELD)
-    edges = np.arange(CODE_STEP[0], CODE_STEP[1] - WINDOW/2 + 1e-15, WINDOW/2)
-    code_step = (edges, [transfer(time, source, load, FREQUENCY, edge, edge + WINDOW/2)[1] for edge in edges])
-    supply_step = transfer(time, source, load, FREQUENCY, *SUPPLY_STEP)
+    steps = {}
+    for name, (start, stop) in STEPS.items():
+        edges = np.arange(start, stop - WINDOW + 1e-15, WINDOW)
+        columns = zip(*(transfer(time, source, load, FREQUENCY, edge, edge + WINDOW) for edge in edges))
+        steps[name] = (edges - start, *(np.array(column) for column in columns))
     _, iq, gain_ss = bias_points(bias_log)
 
-    model = fit_amplifier(ramp, held, code_step, supply_step, (iq, gain_ss), dict(SETTINGS, vpa_ref=vpa))
+    model, settled_points = fit_amplifier(ramp, steps, (iq, gain_ss), dict(SETTINGS, vpa_ref=vpa))
     macro = {name: figure(macro_log, name) for name in ("pout_dbm", "code")}
-    points = {"ramp": [column.tolist() for column in ramp], "held": list(held),
-              "code_step": [list(edges), list(code_step[1])], "supply_step": list(supply_step),
+    points = {"ramp": [column.tolist() for column in ramp], "settled": settled_points,
               "iq_ma": iq.tolist(), "gain_ss_db": gain_ss.tolist()}
     return model, macro, points
 
@@ -71,27 +74,38 @@ def main():
 
     try:
         model, macro, points = corner_model(folder, root, header, netlist, vpa)
-        modelled, _ = model.output(DRIVE_DBM, vpa, IQ_MA)
-        # Both tones together peak at twice one tone's amplitude, which must
-        # stay within the drive that the ramp covered.
-        tone_amplitudes = np.geomspace(0.01, source_amplitude(model.p_range[1])/2, 200)
-        pout_imd3 = output_at_imd3(model.complex_gain, tone_amplitudes)
-    except (SimulationError, FitError, ValueError) as error:
+    except (SimulationError, FitError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    modelled, _ = model.output(DRIVE_DBM, vpa, IQ_MA)
+    iq_macro = points["iq_ma"][int(macro["code"])]
 
     parameters = {name: np.asarray(value).tolist() for name, value in vars(model).items()}
     Path(folder, "model.json").write_text(json.dumps({"parameters": parameters, "points": points}, indent=1))
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"pout_model_dbm = {float(modelled):.4f}")
     print(f"pout_macro_dbm = {macro['pout_dbm']:.4f}")
     print(f"macro_code = {macro['code']:.0f}")
+    print(f"iq_macro_code_ma = {iq_macro:.4f}")
     print(f"iq_fixed_code_ma = {model.iq_ref:.4f}")
+    print(f"ramp_lag_db = {model.settle_gain_db:.4f}")
     print(f"v_knee_v = {model.v_knee:.4f}")
     print(f"phase_pushing_deg_per_v = {model.phase_pushing:.4f}")
     print(f"error_db = {abs(float(modelled) - macro['pout_dbm']):.4f}")
-    print(f"pout_imd3_dbm = {pout_imd3:.4f}")
+
+    # TWO TONES
+    # Both tones together peak at twice one tone's amplitude, which must stay
+    # within the drive that the ramp covered. The stretch figure is left out,
+    # not the bench failed, when IMD3 never reaches the limit there.
+    tone_amplitudes = np.geomspace(0.01, source_amplitude(model.p_range[1])/2, 400)
+    try:
+        pout_imd3, margin = output_at_imd3(model.complex_gain, tone_amplitudes)
+        print(f"pout_imd3_dbm = {pout_imd3:.4f}")
+        print(f"imd3_margin_db = {margin:.4f}")
+    except ValueError as error:
+        print(f"model: no two-tone figure, {error}", file=sys.stderr)
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 

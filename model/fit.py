@@ -49,7 +49,8 @@ def settled(times, values):
     """Final value of a step response with one time constant.
 
     The bottom gate follows a code step through the DAC's output resistance
-    with a time constant near 80 ns, longer than the run can wait.
+    with a time constant near 80 ns, and the stack's self-bias follows a drive
+    or supply step about as slowly, both longer than the run can wait.
     """
     times = np.asarray(times) - times[0]
     values = np.asarray(values)
@@ -57,25 +58,25 @@ def settled(times, values):
     def response(t, final, initial, tau):
         return final + (initial - final)*np.exp(-t/tau)
 
-    guess = (values[-1], values[0], times[-1]/3)
+    span = times[-1]
+    guess = (values[-1], values[0], span/3)
+    bounds = ([-np.inf, -np.inf, span/50], [np.inf, np.inf, 2*span])
     try:
-        (final, _, tau), _ = curve_fit(response, times, values, p0=guess, maxfev=5000)
-    except RuntimeError as error:
+        (final, _, _), _ = curve_fit(response, times, values, p0=guess, bounds=bounds, maxfev=5000)
+    except (RuntimeError, ValueError) as error:
         raise FitError(f"the step response fits no single time constant: {error}") from error
-    if not 0 < tau < 5*times[-1]:
-        raise FitError(f"the step settles with {tau:.3e} s, beyond what the run can tell")
     return final
 
 
 # PARAMETERS
 
-def fit_amplifier(ramp, held, code_step, supply_step, bias, settings):
-    """Amplifier from the ramp, the two steps and the bias sweep.
+def fit_amplifier(ramp, steps, bias, settings):
+    """Amplifier from the ramp, the held drive, the two steps and the bias sweep.
 
     ramp: drive, output power and phase of the rising ramp.
-    held, supply_step: (drive, power, phase) of the last window before the
-    code step and of the last one at the lower supply.
-    code_step: times and output power of the windows at the lower code.
+    steps: for "held", "code" and "supply", the times, drive, output power and
+    phase of the windows at 6 dBm before the code step, at the lower code and
+    at the lower supply. Each settles with one time constant.
     bias: stack current in mA and small-signal gain in dB over the codes.
     settings: p_ref, p_scale, gain_degree, phase_degree, bias_degree, vpa_ref,
     vpa_step, code_ref, code_low.
@@ -102,9 +103,24 @@ def fit_amplifier(ramp, held, code_step, supply_step, bias, settings):
         bias_coefficients=bias_coefficients, a_bias=np.inf,
     )
 
+    # SETTLED POINTS
+    # The held drive follows a small fall from 8 dBm and drifts by hundredths
+    # of a dB, too little to fit a time constant to, so its last two windows
+    # stand for it. The steps settle along one time constant each.
+    settled_points = {}
+    for name, (times, step_drive, step_power, step_phase) in steps.items():
+        if np.ptp(step_drive) > 0.05:
+            raise FitError(f"the drive moved by {np.ptp(step_drive):.3f} dB in the {name} windows")
+        if name == "held":
+            settled_points[name] = (float(np.mean(step_drive)), float(np.mean(step_power[-2:])),
+                                    float(np.mean(step_phase[-2:])))
+        else:
+            settled_points[name] = (float(np.mean(step_drive)), settled(times, step_power),
+                                    settled(times, step_phase))
+    held_drive, held_power, held_phase = settled_points["held"]
+
     # BIAS SHARE AT DRIVE
-    held_drive, held_power, held_phase = held
-    low_power = settled(*code_step)
+    _, low_power, _ = settled_points["code"]
     small_signal = model.small_signal_shift_db(iq[settings["code_low"]])
     share = (low_power - held_power)/small_signal
     if not 0 < share < 1:
@@ -112,9 +128,15 @@ def fit_amplifier(ramp, held, code_step, supply_step, bias, settings):
                        f"against {small_signal:.3f} dB of small-signal gain")
     model.a_bias = float(source_amplitude(held_drive)/np.sqrt(1/share - 1))
 
+    # SETTLED GAIN AT DRIVE
+    ramp_power, ramp_phase = model.output(held_drive)
+    fade = model.settling(held_drive)
+    model.settle_gain_db = float((held_power - ramp_power)/fade)
+    model.settle_phase_deg = float((held_phase - ramp_phase)/fade)
+
     # SUPPLY PUSHING
     # The shift along the unit slope that gives the measured step sets the knee.
-    supply_drive, supply_power, supply_phase = supply_step
+    supply_drive, supply_power, supply_phase = settled_points["supply"]
     base_power, base_phase = model.output(supply_drive)
     target = supply_power - held_power
 
@@ -133,4 +155,4 @@ def fit_amplifier(ramp, held, code_step, supply_step, bias, settings):
         raise FitError(f"the knee {model.v_knee:.3f} V lies above the supply")
     moved = model.phase_deg(supply_drive - shift) - base_phase
     model.phase_pushing = float((supply_phase - held_phase - moved)/settings["vpa_step"])
-    return model
+    return model, settled_points

@@ -29,7 +29,9 @@ def output_at_imd3(gain, amplitudes, limit_dbc=-25.0):
     """Total output of both tones where IMD3 first rises through the limit.
 
     The amplitudes of one tone are stepped upwards; the crossing is
-    interpolated in dB between the two steps around it.
+    interpolated in dB between the two steps around it. Also returns how far
+    below the limit the highest IMD3 under the crossing stays, since a hump of
+    the gain's expansion can come near the limit at a lower drive.
     """
     amplitudes = np.sort(np.asarray(amplitudes, dtype=float))
     results = [two_tone(gain, amplitude) for amplitude in amplitudes]
@@ -44,4 +46,5 @@ def output_at_imd3(gain, amplitudes, limit_dbc=-25.0):
     lower = upper - 1
     weight = (limit_dbc - imd3[lower])/(imd3[upper] - imd3[lower])
     tone_dbm = load_dbm(tones[lower]) + weight*(load_dbm(tones[upper]) - load_dbm(tones[lower]))
-    return tone_dbm + 10*np.log10(2)
+    margin = limit_dbc - imd3[:upper].max()
+    return tone_dbm + 10*np.log10(2), margin

@@ -39,8 +39,9 @@ def test_output_at_imd3_of_cubic():
     ratio = 10**(-25/20)
     amplitude = np.sqrt(ratio*A1/(0.75*abs(A3) - 2.25*A3*ratio))
     expected = load_dbm(A1*amplitude + 2.25*A3*amplitude**3) + 10*np.log10(2)
-    found = output_at_imd3(cubic(A3), np.linspace(0.01, 1.0, 2000))
+    found, margin = output_at_imd3(cubic(A3), np.linspace(0.01, 1.0, 2000))
     assert found == pytest.approx(expected, abs=0.01)
+    assert 0 <= margin < 0.1
 
 
 def test_no_crossing_fails():
