@@ -495,3 +495,93 @@ stops on the code whose Rs drop is just under Rr's at every case.
 No case was mended, so none was added as a corner of the sign-off
 configuration. The four misses share the cause that C1 above describes, and
 stand in the pending list with their figures.
+
+Third round: the model
+======================
+
+R11 and R12 of the first round are covered as planned. The model bench holds
+the stack at fixed codes and never runs the calibration loop, and it runs the
+macro's own ``pa`` deck at the same corner for the comparison. The planted
+fault (``tests/faults/replica_gates_on_vb2.patch``) writes vb2 twice at the
+replica's instance. The search then ends at code 0 and the macro gives
+16.39 dBm at tt, against 17.90 dBm clean (``pa`` on the faulted netlist,
+extracted stack), so error_db moves by about 1.5 dB. The model's CPU time at
+tt on the extracted stack is in the README.
+
+Two changes of the model's plan came out of the first runs (Design failures,
+"Bias error taken as an input shift" and "Code step slower than its window").
+The ramp transient now also steps the code from 32 to 24 at 6 dBm, and the
+bias error left at drive is taken from that step. A reviewer who saw only the
+specification and the changed plan worked cases through it against the runs
+in build/model_dev. The findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 29 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - M1
+     - The ramp outruns the stack's self-bias. At 6 dBm it reads 17.79 to
+       17.86 dBm where the held drive at the same code reads 17.93 dBm, so
+       the model sat 0.13 dB low for a reason of the bench, not the circuit.
+     - medium
+     - The held windows before the code step set the gain and phase at
+       6 dBm. The ramp gives the shape, and the correction fades towards
+       small drive with the bias share. The bench prints the difference
+       (ramp_lag_db).
+     - ``model`` at tt on the runs of build/model_dev/sim1: error_db 0.016 dB
+       (0.114 dB before), ramp_lag_db 0.137 dB. Against four runs held at
+       6 dBm at codes 20, 26, 32 and 40 the model is within 0.05 dB.
+   * - M2
+     - The IMD3 figure sits on a hump of the gain's expansion that peaks
+       near -27 dBc at a lower drive. A hump 0.2 dB higher, or a steeper
+       AM-PM, moves the figure from about 15 dBm to 7 to 9 dBm. The model is
+       memoryless, and the self-bias (about 90 ns) makes a real two-tone
+       response depend on the tone spacing.
+     - medium
+     - The curves are now set from settled points (M1). The bench prints
+       the hump's margin below -25 dBc (imd3_margin_db). The figure is
+       stated for tone spacings well below 1.8 MHz, where the self-bias
+       follows the envelope.
+     - ``model`` at tt, build/model_dev/sim1 runs: 15.05 dBm with a margin
+       of only 0.25 dB. The stretch figure is reported as fragile in the
+       datasheet.
+   * - M3
+     - A two-tone search that found no crossing failed the whole bench, so
+       the binding error_db went unprinted for the sake of a stretch row.
+     - low
+     - error_db is printed first and the two-tone figure is left out, with
+       the reason on stderr, when it finds no crossing.
+     - ``tests/model/test_twotone.py`` (no crossing raises); bench order
+       read in model/bench.py.
+   * - M4
+     - The supply step starts as the code returns from 24 to 32, so the
+       last window still carries the code's tail (0.41 degrees of phase,
+       0.01 dB).
+     - low
+     - The supply windows are fitted with one time constant, as the code
+       step is, and the settled values set the knee and the phase pushing.
+     - build/model_dev/sim1 runs: knee 1.30 V, phase pushing 2.06 degrees
+       per volt (3.54 from the last window).
+   * - M5
+     - The planted fault leaves every block run and every model parameter
+       unchanged. A model that ignored its block runs would still catch it.
+     - low
+     - None. The fault acts where the block runs cannot see it, as R11
+       asks. The parameters themselves are covered by the model's tests
+       (a known polynomial, a known cubic's IMD3, garbled outputs).
+     - ``signoff run signoff/napstak.toml``, faults check;
+       ``make pytest``.
+   * - M6
+     - error_db compares the model at 10 mA with the macro at its own
+       calibrated current, which may lie anywhere in 9 to 11 mA and adds up
+       to about 0.04 dB of error that is not the model's.
+     - low
+     - None; the comparison stays at the specified 10 mA. The bench prints
+       the current of the macro's final code from the code sweep
+       (iq_macro_code_ma).
+     - ``model`` at tt: code 31, 10.04 mA by the code sweep.

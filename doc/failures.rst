@@ -215,3 +215,11 @@ extracted stack's wide fets. ngspice needs ``set ngbehavior=hsa`` for SKY130's
 binned models, which signoff writes into the start-up file that
 SPICE_USERINIT_DIR names. The model bench runs under signoff, which sets it;
 a run by hand must set it too.
+
+Ramp faster than the self-bias
+------------------------------
+The model's AM-AM was first taken from the rising ramp alone, which passes
+6 dBm at about 400 ns. There the stack's average current had not caught up
+with the drive, and the output read 17.80 dBm where the held drive gave
+17.93 dBm, so error_db (0.11 dB at tt) was mostly the bench's own lag. The
+held windows before the code step now set the settled gain at 6 dBm.
