@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
 set -euo pipefail
+source benches/logic/finish.sh
 
 # OUTPUT FOLDER
 out=${SIGNOFF_DIR:-}
@@ -21,18 +22,4 @@ if ! verilator --binary --timing -j 1 --top-module sar_cal_tb --Mdir "$out/obj" 
 fi
 
 # RUN
-status=0
-"$out/obj/sar_cal_tb" > "$out/sim.log" 2>&1 || status=$?
-cat "$out/sim.log"
-if (( status != 0 )); then
-  echo "run_logic: the bench exited with status $status" >&2
-  exit 1
-fi
-if ! grep -q '^sar_cal_tb end$' "$out/sim.log"; then
-  echo "run_logic: the bench stopped before its end" >&2
-  exit 1
-fi
-if [[ $(grep -cE '^failures = [0-9]+$' "$out/sim.log") != 1 ]]; then
-  echo "run_logic: the bench did not print exactly one failures line" >&2
-  exit 1
-fi
+finish sar_cal_tb failures "$out/obj/sar_cal_tb"

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
 set -euo pipefail
+source benches/logic/finish.sh
 
 # OUTPUT FOLDER
 out=${SIGNOFF_DIR:-}
@@ -21,18 +22,4 @@ if ! iverilog -g2012 -o "$out/sar_cal_reset_tb.vvp" \
 fi
 
 # RUN
-status=0
-vvp -n "$out/sar_cal_reset_tb.vvp" > "$out/sim.log" 2>&1 || status=$?
-cat "$out/sim.log"
-if (( status != 0 )); then
-  echo "run_reset: vvp exited with status $status" >&2
-  exit 1
-fi
-if ! grep -q '^sar_cal_reset_tb end$' "$out/sim.log"; then
-  echo "run_reset: the bench stopped before its end" >&2
-  exit 1
-fi
-if [[ $(grep -cE '^unknown_outputs = [0-9]+$' "$out/sim.log") != 1 ]]; then
-  echo "run_reset: the bench did not print exactly one unknown_outputs line" >&2
-  exit 1
-fi
+finish sar_cal_reset_tb unknown_outputs vvp -n "$out/sar_cal_reset_tb.vvp"
