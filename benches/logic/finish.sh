@@ -1,3 +1,14 @@
+# Run folder: signoff's, or a new one under build/ for a run by hand.
+# Usage: output_folder NAME
+output_folder() {
+  out=${SIGNOFF_DIR:-}
+  if [[ -z $out ]]; then
+    mkdir -p build
+    out=$(mktemp -d "build/$1.XXXXXX")
+  fi
+  mkdir -p "$out"
+}
+
 # Runs a built bench, shows its output and fails unless it reached its end
 # marker and printed its figure exactly once.
 # Usage: finish NAME FIGURE COMMAND...

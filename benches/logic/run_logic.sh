@@ -3,12 +3,7 @@ set -euo pipefail
 source benches/logic/finish.sh
 
 # OUTPUT FOLDER
-out=${SIGNOFF_DIR:-}
-if [[ -z $out ]]; then
-  mkdir -p build
-  out=$(mktemp -d build/logic.XXXXXX)
-fi
-mkdir -p "$out"
+output_folder logic
 
 # BUILD
 # The build log stays in the folder and is shown only on a failure, because

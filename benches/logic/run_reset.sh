@@ -3,12 +3,7 @@ set -euo pipefail
 source benches/logic/finish.sh
 
 # OUTPUT FOLDER
-out=${SIGNOFF_DIR:-}
-if [[ -z $out ]]; then
-  mkdir -p build
-  out=$(mktemp -d build/logic_reset.XXXXXX)
-fi
-mkdir -p "$out"
+output_folder logic_reset
 
 # BUILD
 for tool in iverilog vvp; do
