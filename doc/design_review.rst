@@ -533,7 +533,7 @@ in build/model_dev. The findings and what was done:
        6 dBm. The ramp gives the shape, and the correction fades towards
        small drive with the bias share. The bench prints the difference
        (ramp_lag_db).
-     - ``model`` at tt on the runs of build/model_dev/sim1: error_db 0.016 dB
+     - ``model`` at tt on the runs of build/model_dev/sim1: error_db 0.017 dB
        (0.114 dB before), ramp_lag_db 0.137 dB. Against four runs held at
        6 dBm at codes 20, 26, 32 and 40 the model is within 0.05 dB.
    * - M2

@@ -1,0 +1,326 @@
+napstak datasheet
+=================
+
+napstak is a 2.45 GHz transmit power amplifier macro on SKY130 for the radio
+of a wireless microcontroller. Four stacked nfet_01v8 devices, each in its own
+deep n-well, deliver 16 dBm or more into 50 ohm from the 3.3 V pad supply with
+6 dBm available at the input. The upper gates float at RF on MIM gate
+capacitors, so the drain swing divides between the four devices and none of
+them sees more than 2.0 V. The board's output network loads the stack as
+continuous class-F, with the second harmonic reactive and the third open.
+
+At start-up the macro calibrates its own quiescent current. A 1:50 replica of
+the two lower devices, a StrongARM latch and a 6-bit successive-approximation
+search set the bottom-gate bias through a current DAC, so the stack idles at
+10 mA at any corner. The calibration takes seven cycles of the 1 MHz clock and
+then holds its code until the next reset.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 60
+
+   * - Port
+     - Type
+     - Function
+   * - rf_in
+     - input
+     - Bottom gate, AC-coupled through the input match
+   * - rf_out
+     - output
+     - Top drain, fed from vpa through the output network's choke
+   * - vpa
+     - supply
+     - Pad supply of the stack and the gate bias divider
+   * - vcore
+     - supply
+     - Core rail of the DAC, replica, latch and logic
+   * - vss
+     - ground
+     - Substrate and sources
+   * - iref
+     - input
+     - Reference current sunk by the host, Iq/50 (200 uA)
+   * - ibias
+     - input
+     - Bias current of the DAC, sunk by the host (10 uA)
+   * - clk
+     - input
+     - Calibration clock for the latch and the logic
+   * - rst_n
+     - input
+     - Active low; the search starts when it rises
+   * - done
+     - output
+     - High when the code is final
+   * - code[5:0]
+     - output
+     - DAC code, for observation
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 10
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Pad supply vpa
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - Core rail vcore
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Carrier frequency
+     - 2.2
+     - 2.45
+     - 2.7
+     - GHz
+   * - Available input power, 50 ohm source
+     -
+     - 6
+     -
+     - dBm
+   * - Calibration clock
+     -
+     - 1
+     -
+     - MHz
+   * - Reference current iref
+     -
+     - 200
+     -
+     - uA
+   * - DAC bias current ibias
+     -
+     - 10
+     -
+     - uA
+
+The input match and the output network are board parts, modelled as lumped
+networks with inductor Q of 15 and 30 (benches/board). The macro must see no
+RF while it calibrates.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from one whole sign-off run of the release 0.3
+sources (``signoff run signoff/napstak.toml``, 2026-12-20, SIGNOFF PASS), with
+pa_stack and replica extracted from their layouts (capacitance only) and the
+bias DAC, gate bias divider and latch as schematics. The plots are drawn from
+the same run by ``make datasheet``. RF figures are at 6 dBm available and
+2.45 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 10 10 10
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Limit
+     - Unit
+   * - Output power
+     - 17.90
+     - 17.49
+     - 16.18
+     - 19.50
+     - 18.03
+     - >= 16
+     - dBm
+   * - Drain efficiency
+     - 41.8
+     - 43.8
+     - 36.9
+     - 46.9
+     - 38.4
+     - >= 30
+     - %
+   * - Peak Vds, worst device
+     - 1.83 (M4)
+     - 1.92 (M4)
+     - 1.71 (M4)
+     - 1.93 (M4)
+     - 1.86 (M1)
+     - <= 2.0
+     - V
+   * - Peak Vgd, worst device
+     - 1.52
+     - 1.48
+     - 1.37
+     - 1.75
+     - 1.78
+     - <= 2.0
+     - V
+   * - Supply power, vpa and vcore
+     - 148.6
+     - 129.0
+     - 113.3
+     - 191.5
+     - 166.6
+     - <= 240 at tt
+     - mW
+   * - Quiescent current, calibrated
+     - 10.02
+     - 10.41
+     - 10.04
+     - 9.73
+     - 9.66
+     - 9 to 11
+     - mA
+   * - Quiescent current at the reset code
+     - 10.52
+     - 12.84
+     - 10.54
+     - 10.73
+     - 8.82
+     -
+     - mA
+   * - Final code
+     - 31
+     - 28
+     - 31
+     - 30
+     - 34
+     -
+     -
+   * - Least stability factor K, 0.1 to 10 GHz
+     - 0.91
+     - 0.68
+     - 1.10
+     - 0.71
+     - 0.98
+     - > 1 (goal)
+     -
+
+The corners are tt (3.3 V, 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C, high
+resistors and capacitors), ss_hot (3.0 V, 1.62 V, 85 C, high), ff_cold (3.6 V,
+1.98 V, -40 C, low) and ff_hot (3.6 V, 1.98 V, 85 C, low).
+
+At tt we also measured:
+
+- Output power 18.03 dBm at 2.2 GHz and 17.41 dBm at 2.7 GHz, with drain
+  efficiency 42.0 % and 36.5 % (limits 15 dBm and 25 %).
+- Spur from 20 mV of 40 MHz ripple on vpa: -53.5 dBc (limit -40 dBc).
+- Calibrated quiescent current over 20 mismatch samples: 9.41 to 10.39 mA.
+  Before calibration the same samples spread 1.71 % (sigma over mean).
+- Every deep n-well junction stays at least 0.104 V reverse-biased over the
+  whole run (ss_cold), and the output settles within 0.048 dB (ss_hot).
+
+The stability factor stays below 1 near 1 GHz at four corners, below the band,
+so the source and load must stay close to 50 ohm there. This goal of the
+specification is not met.
+
+Behavioural model
+-----------------
+
+The package ``model`` describes the amplifier at one corner. Gain in dB and
+insertion phase are polynomials of the available input power, fitted to a
+transient whose drive rises 20 dB in 400 ns at a fixed code, and set to the
+settled values of a held drive at 6 dBm. A change of the pad supply scales the
+AM-AM curve along the line of unit slope by 20 log10((vpa - Vk)/(vpa0 - Vk)),
+and adds a phase pushing. A bias error moves the small-signal gain as a DC and
+AC sweep over the 64 codes gives it, and only the share 1/(1 + (a/a_bias)^2) of
+that change is left at a source amplitude a. The model is memoryless, so its
+two-tone figure holds for tone spacings well below 1.8 MHz, where the stack's
+self-bias follows the envelope.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 15 10
+
+   * - Figure at tt
+     - Value
+     - Limit
+     - Unit
+   * - Model against the calibrated macro, output at 6 dBm
+     - 0.017
+     - <= 0.5
+     - dB
+   * - Total output of two tones at -25 dBc IMD3
+     - 15.05
+     - >= 11 (goal)
+     - dBm
+   * - Knee Vk of the supply pushing
+     - 1.30
+     -
+     - V
+   * - Phase pushing
+     - 2.1
+     -
+     - deg/V
+
+The two-tone figure is fragile. Below the crossing, the gain's expansion puts
+a hump in the IMD3 curve that comes within 0.25 dB of -25 dBc, and a slightly
+higher hump would put the crossing near 9 dBm.
+
+.. image:: img/am_am_pm.png
+
+.. image:: img/pout_frequency.png
+
+Calibration
+-----------
+
+While rst_n is low the code is 32 with the half-LSB cell on, and the stack sees
+no RF. After rst_n rises the logic runs six trials on the falling clock edges,
+MSB first, with the half cell off. The latch compares the replica's drop on its
+sense resistor with the reference current's drop on a matched resistor at each
+rising edge, and a replica current above iref clears the trial bit. After the
+last trial the half cell comes back on and done rises, which centres the
+quantization error. One LSB is about 5 % of Iq at tt.
+
+.. image:: img/calibration_trace.png
+
+The calibration logic has a self-checking testbench (every threshold from
+below code 0 to above code 63 with four latch offsets, and resets in
+mid-search), a reset test in Icarus with every input unknown until reset, and
+the stock OpenROAD flow on sky130hd. The flow gives no routing or DRC
+violation, setup slack 97.5 ns (slow) and 99.0 ns (fast), hold slack 0.83 ns
+(slow) and 0.22 ns (fast) with a 5 % derate, and a highest clock of 262 MHz
+for the register paths at the slow corner.
+
+Device stress
+-------------
+
+At ff_cold the drain swing is largest. The four devices share it within
+0.12 V, and M4 carries the most.
+
+.. image:: img/stress_ff_cold.png
+
+Layout
+------
+
+The stack with its gate capacitors occupies 23,280 um2 and the replica
+3,911 um2 (bounding boxes). Both are clean in Magic's DRC and match their
+schematics in netgen LVS.
+
+.. list-table::
+   :header-rows: 0
+
+   * - .. image:: img/pa_stack.png
+     - .. image:: img/replica.png
+
+Limits not met
+--------------
+
+Four crossings of the specification's ranges, outside the locked corners, miss
+on the drawn core. They are listed in ``signoff/pending`` with their best
+figures and the attempts behind them (doc/attempts).
