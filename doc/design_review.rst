@@ -496,6 +496,25 @@ No case was mended, so none was added as a corner of the sign-off
 configuration. The four misses share the cause that C1 above describes, and
 stand in the pending list with their figures.
 
+Three attempts at the four misses are recorded in doc/attempts, each run at
+the four crossings and the five locked corners on the extracted stack with
+the change edited into its netlist:
+
+- Attempt 1 ties vb4 to vpa, stiffens the divider and shortens the upper feed
+  resistors. It mends tt_rhigh_cold (1.94 V) and takes 0.14 V off the other
+  two cold misses, which stay over 2.0 V.
+- Attempt 2 adds resized gate capacitors. It mends ss_cold_high_supply too,
+  but moves the stress at ff_rhigh_cold from M4 to M3 (2.08 V), and
+  ss_rlow_hot stays at 15.55 dBm.
+- Attempt 3 keeps attempt 1's bias and makes M3 and M4 low-threshold devices
+  at 1600 and 2000 um with the output network retuned for 0.89 pF. It mends
+  all four (16.07 dBm, 1.98, 1.79 and 1.94 V) and raises ss_hot to 16.74 dBm,
+  with margins of 0.07 dB and 20 mV. The stack is not redrawn for it, and the
+  extraction it ran on still carries the wells of the 1200 um devices.
+
+The drawn core stays at release 0.2's design, so the four rows remain in the
+pending list with these records.
+
 Third round: the model
 ======================
 
