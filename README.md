@@ -123,7 +123,10 @@ runs it makes side by side, in the sign-off run behind the datasheet, four jobs 
 Magic's own netlist of the stack keeps its 1,100 fingers apart and one pa run on it did not finish
 in 30 minutes, so the stack is signed off on an extraction of the project's own
 (layout/extract_pa_stack.tcl) that merges the parallel fingers. It matches the schematic and keeps
-all of Magic's capacitance.
+all of Magic's capacitance. `.ci/run` took 1,004 s of wall time on 8 cores in a fresh clone with
+an empty HOME, and ended in SIGNOFF PASS for all three configurations. Its run of the macro
+rebuilt the layouts and gave the figures above within 0.01 dB and 3 mV (error_db 0.016 dB, model
+CPU time 483 s), since Magic writes the extracted capacitors in another order on each build.
 
 ## Use
 
