@@ -126,7 +126,8 @@ in 30 minutes, so the stack is signed off on an extraction of the project's own
 all of Magic's capacitance. `.ci/run` took 1,004 s of wall time on 8 cores in a fresh clone with
 an empty HOME, and ended in SIGNOFF PASS for all three configurations. Its run of the macro
 rebuilt the layouts and gave the figures above within 0.01 dB and 3 mV (error_db 0.016 dB, model
-CPU time 483 s), since Magic writes the extracted capacitors in another order on each build.
+CPU time 483 s). The two builds' extracted stacks hold the same capacitors (to 0.01 aF) in another
+order, which ngspice's solution follows at that level.
 
 ## Use
 
