@@ -243,6 +243,10 @@ that change is left at a source amplitude a. The model is memoryless, so its
 two-tone figure holds for tone spacings well below 1.8 MHz, where the stack's
 self-bias follows the envelope.
 
+The figures below come from the model bench of the same sign-off run. The
+model is fitted to runs of the extracted stack at tt and compared with the
+macro's own extracted ``pa`` run.
+
 .. list-table::
    :header-rows: 1
    :widths: 50 15 15 10
@@ -292,7 +296,7 @@ quantization error. One LSB is about 5 % of Iq at tt.
 The calibration logic has a self-checking testbench (every threshold from
 below code 0 to above code 63 with four latch offsets, and resets in
 mid-search), a reset test in Icarus with every input unknown until reset, and
-the stock OpenROAD flow on sky130hd. The flow gives no routing or DRC
+the stock OpenROAD flow on sky130hd. In the same sign-off run the flow gives no routing or DRC
 violation, setup slack 97.5 ns (slow) and 99.0 ns (fast), hold slack 0.83 ns
 (slow) and 0.22 ns (fast) with a 5 % derate, and a highest clock of 262 MHz
 for the register paths at the slow corner.
@@ -300,8 +304,10 @@ for the register paths at the slow corner.
 Device stress
 -------------
 
-At ff_cold the drain swing is largest. The four devices share it within
-0.12 V, and M4 carries the most.
+At ff_cold the drain swing is largest. In the same sign-off run (extracted
+core) the four devices share it within 0.12 V, and M4 carries the most. The
+waveforms behind these peaks were read at ss_hot and ff_cold (design review,
+third round).
 
 .. image:: img/stress_ff_cold.png
 
@@ -309,8 +315,10 @@ Layout
 ------
 
 The stack with its gate capacitors occupies 23,280 um2 and the replica
-3,911 um2 (bounding boxes). Both are clean in Magic's DRC and match their
-schematics in netgen LVS.
+3,911 um2 (bounding boxes, from the same sign-off run). Both are clean in
+Magic's DRC and match their schematics in netgen LVS in their own sign-off
+configurations (``signoff run signoff/pa_stack.toml`` and
+``signoff/replica.toml``, run whole by CI on 2026-12-21).
 
 .. list-table::
    :header-rows: 0

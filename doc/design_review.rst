@@ -523,8 +523,10 @@ the stack at fixed codes and never runs the calibration loop, and it runs the
 macro's own ``pa`` deck at the same corner for the comparison. The planted
 fault (``tests/faults/replica_gates_on_vb2.patch``) writes vb2 twice at the
 replica's instance. The search then ends at code 0 and the macro gives
-16.39 dBm at tt, against 17.90 dBm clean (``pa`` on the faulted netlist,
-extracted stack), so error_db moves by about 1.5 dB. The model's CPU time at
+16.39 dBm at tt, against 17.90 dBm clean (the tt deck of ``pa`` with the
+instance line changed, run outside signoff in build/model_dev/fault4, extracted stack),
+so error_db moves by about 1.5 dB. In CI the fault's sign-off run failed the
+agreement row as planned (faults check, 3 of 3). The model's CPU time at
 tt on the extracted stack is in the README.
 
 Two changes of the model's plan came out of the first runs (Design failures,

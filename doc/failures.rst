@@ -206,7 +206,9 @@ The first code step (32 to 24 at 6 dBm) was read from the last window of its
 100 ns and gave -0.09 dB, half of what the fixed-code runs give. The output
 still fell with a time constant near 80 ns, because the bottom gate follows
 the DAC through its output resistance. The bench now fits one time constant
-to the windows after the step and takes the settled value (-0.18 dB at tt).
+to the windows after the step and takes the settled value (-0.18 dB at tt,
+``signoff sim signoff/napstak.toml model --corner tt`` on the extracted stack,
+build/model_dev/sim1).
 
 Model decks without the kit's compatibility mode
 ------------------------------------------------
@@ -221,5 +223,49 @@ Ramp faster than the self-bias
 The model's AM-AM was first taken from the rising ramp alone, which passes
 6 dBm at about 400 ns. There the stack's average current had not caught up
 with the drive, and the output read 17.80 dBm where the held drive gave
-17.93 dBm, so error_db (0.11 dB at tt) was mostly the bench's own lag. The
-held windows before the code step now set the settled gain at 6 dBm.
+17.93 dBm, so error_db (0.11 dB at tt) was mostly the bench's own lag
+(``signoff sim signoff/napstak.toml model --corner tt`` on the extracted
+stack, build/model_dev/sim1). The held windows before the code step now set
+the settled gain at 6 dBm.
+
+Held drive extrapolated past its data
+-------------------------------------
+The first fix of the ramp's lag fitted one time constant to the held windows
+too. After the drive falls from 8 to 6 dBm they drift by only 0.014 dB, and
+the fit ran to its longest time constant and gave 18.03 dBm, where a run held
+at 6 dBm for 300 ns at the same code gives 17.94 dBm (build/model_dev/codes,
+extracted stack, tt). The held point is now the mean of its last two windows,
+and only the code and supply steps, which move by tenths of a dB, are
+extrapolated, with the time constant bounded at twice the window.
+
+Two-tone through an unbounded polynomial
+----------------------------------------
+The first two-tone search read -8 dBc of IMD3 at its lowest drive. The
+envelope of two tones passes through zero, and the gain polynomial, fitted
+from -13 to 8 dBm, was evaluated at -60 dBm and below, far outside its data
+(re-analysis of the build/model_dev/run3 ramp at tt). The polynomials now hold
+their edge values outside the fitted drive, and the search keeps the two
+tones' peak envelope inside it.
+
+Planted model faults that moved too little
+------------------------------------------
+A fault in the calibration path moves error_db only if the calibrated current
+lands far from 10 mA, because the driven stack's output changes by only
+0.46 dB per factor e of Iq at 6 dBm. Three slips were run through ``pa`` at tt
+on the extracted stack first (build/model_dev/fault1 to fault3): the latch's
+tail gate on vcore (code 60, 18.36 dBm), iref and ibias swapped at the
+macro's instance (code 0, but the DAC then runs at 20 times its current,
+18.34 dBm) and the replica's two gates swapped (code 11, 17.26 dBm). Against
+17.90 dBm clean none clears 0.5 dB with margin. vb2 written twice at the
+replica's instance makes the replica carry more than iref at every code, so
+the search ends at code 0 and the macro gives 16.39 dBm (build/model_dev/fault4,
+the tt deck of that run with the instance line changed). That one is the
+planted fault.
+
+Stack current lost in the bias sweep
+------------------------------------
+The bias deck first printed an empty current at every code. The current was
+kept in a vector of the operating point's plot, and the AC run that followed
+made another plot current, where the echo found no such vector. The current
+is now held in a shell variable before the AC run, and the bench fails on any
+line of the sweep that does not hold three numbers.
