@@ -62,9 +62,10 @@ logic logic_reset flow:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
 
 # DATASHEET
-# Plots from the last whole sign-off run of the macro and the model it fitted.
+# Plots from the last whole sign-off run of the macro and the model it fitted,
+# which the script imports from the project's root.
 datasheet:
-	$(PYTHON) doc/plots.py build/signoff/napstak doc/img
+	PYTHONPATH=. $(PYTHON) doc/plots.py build/signoff/napstak doc/img
 
 # DESIGN RUNS, RECORDED IN THE DOCUMENTATION
 cal300: $(COSIM) $(LAYOUTS) $(EXTRACTED)

@@ -4,16 +4,13 @@ import sys
 from pathlib import Path
 
 import matplotlib
-
-matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.amplifier import Amplifier  # noqa: E402
+from model.amplifier import Amplifier
 
 FIGURE = {"figsize": (5.0, 3.2), "dpi": 110}
-USAGE = "usage: python3 doc/plots.py RUN_FOLDER IMAGE_FOLDER, RUN_FOLDER from signoff run signoff/napstak.toml"
+USAGE = "usage: PYTHONPATH=. python3 doc/plots.py RUN_FOLDER IMAGE_FOLDER, RUN_FOLDER from signoff run signoff/napstak.toml"
 
 
 def figures(run_folder, bench, case):
@@ -133,6 +130,7 @@ def calibration_plot(run_folder, images):
 
 
 def main():
+    matplotlib.use("Agg")
     if len(sys.argv) != 3:
         sys.exit(USAGE)
     run_folder, images = Path(sys.argv[1]), Path(sys.argv[2])
