@@ -529,6 +529,19 @@ so error_db moves by about 1.5 dB. In CI the fault's sign-off run failed the
 agreement row as planned (faults check, 3 of 3). The model's CPU time at
 tt on the extracted stack is in the README.
 
+The waveforms behind the release 0.3 figures were read at ss_hot and ff_cold
+on the decks of CI's sign-off run, rerun outside signoff with the drain, the
+gates and the bias taps written out (build/waves, extracted core). Both runs
+reproduce CI's figures (16.17 and 19.50 dBm). The top drain swings from 0.80
+to 5.25 V at ss_hot and from 0.46 to 6.97 V at ff_cold in the last 20 periods.
+Each device's largest Vds of the run falls in the first 12 ns of RF for M3 and
+M4 (1.93 V on M4 at ff_cold against 1.89 V in the last periods) and in
+settled operation for M1 and M2 (1.82 and 1.85 V at ff_cold), and no device's
+Vds minimum in the last periods drops below 0.06 V. The worst Vgd is M1's,
+-1.75 V at ff_cold. vb2 and vb3 dip by up to 0.11 V at the RF start, and
+every tap is back within 5 mV of its idle value in the last periods, with vb1
+carrying about 80 mV of RF around an unchanged mean.
+
 Two changes of the model's plan came out of the first runs (Design failures,
 "Bias error taken as an input shift" and "Code step slower than its window").
 The ramp transient now also steps the code from 32 to 24 at 6 dBm, and the
