@@ -538,9 +538,9 @@ Each device's largest Vds of the run falls in the first 12 ns of RF for M3 and
 M4 (1.93 V on M4 at ff_cold against 1.89 V in the last periods) and in
 settled operation for M1 and M2 (1.82 and 1.85 V at ff_cold), and no device's
 Vds minimum in the last periods drops below 0.06 V. The worst Vgd is M1's,
--1.75 V at ff_cold. vb2 and vb3 dip by up to 0.11 V at the RF start, and
-every tap is back within 5 mV of its idle value in the last periods, with vb1
-carrying about 80 mV of RF around an unchanged mean.
+-1.75 V at ff_cold. vb2 and vb3 dip by up to 0.11 V at the RF start. In the
+last periods every tap's mean is back within 5 mV of its idle value, and the
+taps carry RF of 60 to 80 mV (vb1) and up to 22 mV (vb2 and vb3).
 
 Two changes of the model's plan came out of the first runs (Design failures,
 "Bias error taken as an input shift" and "Code step slower than its window").
