@@ -42,12 +42,19 @@ build/layout/%.gds: layout/%.tcl
 	test -s $@
 
 # Magic's own netlist of the stack holds 1,100 separate fingers and runs the pa
-# bench for over 30 minutes, so the stack is extracted again with the parallel
-# fingers merged.
-$(EXTRACTED): build/layout/pa_stack.gds layout/extract_pa_stack.tcl
+# bench for over 30 minutes, so the stack is extracted again, flat, with the
+# parallel fingers merged. Each named node must keep Magic's flat capacitance
+# within 5 %. The deep n-well junctions then take the kit's diode capacitance
+# at their bias, since signoff refuses the diodes themselves in the netlist.
+$(EXTRACTED): build/layout/pa_stack.gds layout/extract_pa_stack.tcl layout/node_caps.py layout/junctions.py layout/magic_flat.toml
+	rm -f $@
 	mkdir -p build/pa_stack_extract
 	$(MAGIC) layout/extract_pa_stack.tcl > build/pa_stack_extract/extract.log 2>&1 || { tail -30 build/pa_stack_extract/extract.log; exit 1; }
-	test -s $@
+	test -s build/pa_stack_extract/pa_stack_magic.spice
+	$(SIGNOFF) extract layout/magic_flat.toml pa_stack
+	cp build/extracted/pa_stack.spice build/pa_stack_extract/magic_flat.spice
+	$(PYTHON) layout/node_caps.py build/pa_stack_extract/pa_stack_magic.spice build/pa_stack_extract/magic_flat.spice
+	$(PYTHON) layout/junctions.py build/layout/pa_stack.gds build/pa_stack_extract/pa_stack_magic.spice $@
 
 layout: $(LAYOUTS) $(EXTRACTED)
 
@@ -91,6 +98,7 @@ lint:
 
 pytest:
 	$(PYTHON) -m pytest -q tests/model
+	PYTHONPATH=layout $(PYTHON) -m pytest -q tests/layout
 
 # WHOLE SIGN-OFF
 signoff: $(COSIM) $(LAYOUTS) $(EXTRACTED)

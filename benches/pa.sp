@@ -110,7 +110,9 @@ meas tran well_min_pw1 min well_pw1 from=0 to=$&t_end
 let well_reverse_min_v = well_min_pw1
 foreach k 1 2 3 4
   meas tran well_min_dnw min v(xtop.xanalog.xstack.dnw$k) from=0 to=$&t_end
+  meas tran well_mean_dnw avg v(xtop.xanalog.xstack.dnw$k) from=$&t_mid to=$&t_end
   let well_reverse_min_v = min(well_reverse_min_v, well_min_dnw)
+  echo "dnw{$k}_mean_v = $&well_mean_dnw"
 end
 
 * FINAL CODE
