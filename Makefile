@@ -19,7 +19,7 @@ BLOCK_BENCHES := pa_stack_rf pa_stack_cout sense_pair cal_settle cal_final_code
 CORE_BENCHES := bias_dac_span bias_dac_settle strongarm_trip
 CORE_CROSSINGS := ss_rlow_cold,ss_rlow_hot ff_rhigh_cold,ff_rhigh_hot tt_rhigh_cold,tt_rhigh_hot,tt_rlow_cold,tt_rlow_hot
 
-.PHONY: all pa cal ripple kfactor model logic logic_reset flow cosim layout images datasheet lint pytest test signoff cal300 terms crossings clean
+.PHONY: all pa cal ripple kfactor model logic logic_reset flow cosim layout images datasheet lint pytest test signoff cal300 terms crossings mismatch clean
 
 all: pa
 
@@ -91,6 +91,10 @@ crossings: $(COSIM) $(LAYOUTS) $(EXTRACTED)
 	  $(SIGNOFF) sim benches/blocks/blocks.toml $(CORE_BENCHES) --corner $$corners --samples 0 --out build/crossings_core/$${corners%%,*} || exit 1; \
 	done
 	$(SIGNOFF) sim benches/blocks/blocks.toml replica_ratio --corner $(CROSSINGS) --samples 0 --schematic --out build/crossings_ratio
+
+# The macro at tt into a 2:1 load at four phases (100, 40 + j30, 25 and 40 - j30 ohm)
+mismatch: $(COSIM) $(LAYOUTS) $(EXTRACTED)
+	$(SIGNOFF) sim benches/blocks/blocks.toml load_mismatch --corner tt --at phase=0,90,180,270 --out build/mismatch
 
 # PROJECT CHECKS
 lint:
