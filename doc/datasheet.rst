@@ -272,9 +272,11 @@ macro's own extracted ``pa`` run.
      -
      - deg/V
 
-The two-tone figure is fragile. Below the crossing, the gain's expansion puts
-a hump in the IMD3 curve that comes within 0.25 dB of -25 dBc, and a slightly
-higher hump would put the crossing near 9 dBm.
+Below the crossing, the gain's expansion puts a hump in the IMD3 curve. The
+model bench reports it 0.25 dB below -25 dBc, but that margin is the spacing
+of the bench's 400-point drive grid, not the hump's height (design review,
+third round, R27). The model's margin is taken off the grid in the next
+release.
 
 .. image:: img/am_am_pm.png
 

@@ -582,8 +582,9 @@ in build/model_dev. The findings and what was done:
        stated for tone spacings well below 1.8 MHz, where the self-bias
        follows the envelope.
      - ``model`` at tt, build/model_dev/sim1 runs: 15.05 dBm with a margin
-       of only 0.25 dB. The stretch figure is reported as fragile in the
-       datasheet.
+       of only 0.25 dB. The third round found this margin to be the drive
+       grid's spacing, not the hump's (R27, R30), and the claim that the
+       figure is fragile was withdrawn from the datasheet.
    * - M3
      - A two-tone search that found no crossing failed the whole bench, so
        the binding error_db went unprinted for the sake of a stretch row.
