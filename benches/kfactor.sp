@@ -1,4 +1,4 @@
-napstak small-signal stability at the calibrated bias
+napstak small-signal stability and input match at the calibrated bias
 
 * The macro calibrates in a transient. A second copy of its analog blocks is
 * then set to the code found and measured in an S-parameter run, since an
@@ -42,16 +42,31 @@ let drive = core_v
 alter vhalf = $&drive
 set carried_code = "$&code"
 
+* STABILITY
+* 100 points a decade, because at 40 the dip near 1.1 GHz falls between samples.
 save all
-sp dec 40 0.1g 10g
+sp dec 100 0.1g 10g
 let delta = s_1_1*s_2_2 - s_1_2*s_2_1
 let k_factor = (1 - abs(s_1_1)^2 - abs(s_2_2)^2 + abs(delta)^2)/(2*abs(s_1_2*s_2_1))
 let k_real = real(k_factor)
-meas sp k_min min k_real
+let k_min = vecmin(k_real)
+let at_min = k_real le k_min
+let k_min_ghz = vecmax(at_min*real(frequency))/1e9
+echo "k_min = $&k_min"
+echo "k_min_ghz = $&k_min_ghz"
 let gain_db = vecmax(db(s_2_1))
 echo "s21_max_db = $&gain_db"
 let s21_db = db(s_2_1)
 meas sp s21_fin_db find s21_db at=2.45e9
+
+* INPUT MATCH IN BAND
+sp lin 51 2.2g 2.7g
+let s11_band = db(s_1_1)
+meas sp s11_2g2_db find s11_band at=2.2e9
+meas sp s11_2g45_db find s11_band at=2.45e9
+meas sp s11_2g7_db find s11_band at=2.7e9
+let s11_db = vecmax(s11_band)
+echo "s11_db = $&s11_db"
 echo "code = $carried_code"
 .endc
 .end

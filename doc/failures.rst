@@ -269,3 +269,59 @@ kept in a vector of the operating point's plot, and the AC run that followed
 made another plot current, where the echo found no such vector. The current
 is now held in a shell variable before the AC run, and the bench fails on any
 line of the sweep that does not hold three numbers.
+
+Extraction that matched only in total
+-------------------------------------
+The merged extraction of release 0.3 agreed with Magic's flat one in total
+capacitance (4,069.5 against 4,071.8 fF), but each device cell's p-well was
+extracted in its own cell and joined the substrate net. pw2 to pw4 and vss
+vanished from the netlist and pw1 carried 2,242 fF against Magic's 185 fF
+(``layout/node_caps.py`` on the release 0.3 script's output against
+``signoff extract layout/magic_flat.toml pa_stack``). About 0.8 pF sat on
+wrong nodes, among it each upper gate's capacitance to its own p-well, which
+is gate-source capacitance and not capacitance to ground. The stack is now
+flattened before its fingers merge, and the build fails when any named node
+differs from Magic's flat extraction by more than 5 %. On the faithful netlist
+the release 0.3 stack gives 17.46 dBm at tt instead of 17.90 dBm.
+
+Gate capacitors that followed the MIM corner
+--------------------------------------------
+At the re-paired corners the release 0.3 stack, extracted flat, gave
+14.98 dBm at ss_hot (low capacitors) and 2.02 V on M4 at ss_cold (high
+capacitors), through ``signoff sim signoff/napstak.toml pa``. Each upper gate
+divides its swing as a MIM against the device's own Cgs, and the MIM moves
+-11 to +12 % with its corner while Cgs does not. The gate capacitors are now
+chains of nfet_01v8 capacitors held in inversion, in series with a MIM block
+many times larger that only takes the DC.
+
+Gate capacitor to the drain fed the wrong phase
+-----------------------------------------------
+A MOS capacitor from each upper gate to its own drain, the other candidate
+that sees only the device's Vgd, gave 4.45 to 9.09 dBm on the stack bench
+(``pa_stack_rf`` on a candidate cell with the extraction's wiring). The drain
+swings in phase with the source and further, so the capacitor pulls the gate
+along with the drain and the gate-source swing collapses to about 0.06 V,
+leaving the whole swing on M1. Kept beside the MIMs, it acts as a smaller
+capacitor to ground that swings through depletion. It was dropped.
+
+Wiring gate-drain capacitance was part of the sharing
+-----------------------------------------------------
+Crossing the drain plates over the gate rails on metal4 halved the wiring
+gate-drain capacitance (79 to 42 fF on g4 to d4), which raised ss_hot from
+14.98 to 15.31 dBm but raised M4 from 2.02 to 2.13 V at ss_cold and to
+2.09 V at ff_cold (``signoff sim signoff/napstak.toml pa``, MIM gate
+capacitors unchanged). The wiring capacitance had been acting as part of each
+gate's division, so the gate capacitors were sized again on the repaired
+wiring.
+
+A constant the deck could not read
+----------------------------------
+The first load-mismatch deck failed at every phase on ``pi`` in a ``.param``
+line, which ngspice does not define in the compatibility mode that signoff
+sets. The deck now writes the constants out.
+
+Junction test that loaded the whole kit
+---------------------------------------
+The first tests of the junction step took 135 s, because each ngspice run
+loaded the kit's whole typical library for two diode cards. The step now reads
+the two diode cards and the typical corner's multipliers alone.
