@@ -11,7 +11,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 DRAWN := pa_stack replica
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 EXTRACTED := build/pa_stack_extract/pa_stack.spice
-CROSSINGS := ff_low_supply_cold,ff_low_supply_hot,tt_low_supply_cold,tt_low_supply_hot,ss_rlow_cold,ss_rlow_hot,ff_rhigh_cold,ff_rhigh_hot,tt_rhigh_cold,tt_rhigh_hot,tt_rlow_cold,tt_rlow_hot,tt_high_supply_low_core,ff_hot_low_core,ss_cold_high_supply
+CROSSINGS_TOGETHER := ff_low_supply_cold,ff_low_supply_hot,tt_low_supply_cold,tt_low_supply_hot,ss_rlow_cold,ss_rlow_hot,ff_rhigh_cold,ff_rhigh_hot,tt_rhigh_cold,tt_rhigh_hot,tt_rlow_cold,tt_rlow_hot,tt_high_supply_low_core,ff_hot_low_core,ss_cold_high_supply
+CROSSINGS_APART := ss_rhigh_clow_3v0_cold,ss_rhigh_clow_3v0_hot,ss_rhigh_clow_3v6_cold,ss_rhigh_clow_3v6_hot,ff_rlow_chigh_3v0_cold,ff_rlow_chigh_3v0_hot,ff_rlow_chigh_3v6_cold,ff_rlow_chigh_3v6_hot,ss_rlow_chigh_3v0_cold,ss_rlow_chigh_3v0_hot,ss_rlow_chigh_3v6_cold,ss_rlow_chigh_3v6_hot,ff_rhigh_clow_3v0_cold,ff_rhigh_clow_3v0_hot,ff_rhigh_clow_3v6_cold,ff_rhigh_clow_3v6_hot
+CROSSINGS := $(CROSSINGS_TOGETHER),$(CROSSINGS_APART)
 BLOCK_BENCHES := pa_stack_rf pa_stack_cout sense_pair cal_settle cal_final_code
 # Benches on the core rail alone, which the pad supply's crossings leave
 # unchanged. signoff sim refuses one call over corners of several pad supplies
@@ -41,11 +43,12 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -30 build/layout/$*.log; exit 1; }
 	test -s $@
 
-# Magic's own netlist of the stack holds 1,100 separate fingers and runs the pa
-# bench for over 30 minutes, so the stack is extracted again, flat, with the
-# parallel fingers merged. Each named node must keep Magic's flat capacitance
-# within 5 %. The deep n-well junctions then take the kit's diode capacitance
-# at their bias, since signoff refuses the diodes themselves in the netlist.
+# Magic's own netlist of the stack holds about 2,600 separate fingers (one pa
+# run on the 1,100 of release 0.2 did not finish in 30 minutes), so the stack
+# is extracted again, flat, with the parallel fingers merged. Each named node
+# must keep Magic's flat capacitance within 5 %. The deep n-well junctions
+# then take the kit's diode capacitance at their bias, since signoff refuses
+# the diodes themselves in the netlist.
 $(EXTRACTED): build/layout/pa_stack.gds layout/extract_pa_stack.tcl layout/node_caps.py layout/junctions.py layout/magic_flat.toml
 	rm -f $@
 	mkdir -p build/pa_stack_extract

@@ -4,8 +4,8 @@
 * The code comes in as levels, so a bench can also hold the blocks at a fixed code.
 .subckt napstak_analog rf_in rf_out vpa vcore vss iref ibias clk comp
 + code5 code4 code3 code2 code1 code0 half
-xstack rf_out rf_in vb1 vb2 vb3 vb4 vpa vss source_sense pa_stack
-xgates vpa vss vb2 vb3 vb4 gate_bias
+xstack rf_out rf_in vb1 vb2 vb3 vb4 vpa vss source_sense vc2 vc3 vc4 pa_stack
+xgates vpa vss vb2 vb3 vb4 vc2 vc3 vc4 gate_bias
 xdac vcore vss ibias code0 code1 code2 code3 code4 code5 half vb1 bias_dac
 xreplica vcore vpa vss vb1 vb2 iref sense ref source_sense replica
 xlatch vcore vss clk ref sense comp strongarm

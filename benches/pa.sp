@@ -27,6 +27,8 @@ save v(load) i(vchoke) v(vpa) i(vvpa) v(vcore) i(vvcore) v(fin_value) v(rf_start
 + v(xtop.xanalog.xstack.g1) v(xtop.xanalog.xstack.g2) v(xtop.xanalog.xstack.g3) v(xtop.xanalog.xstack.g4)
 + v(xtop.xanalog.xstack.n1) v(xtop.xanalog.xstack.n2) v(xtop.xanalog.xstack.n3) v(xtop.xanalog.xstack.d4)
 + v(xtop.xanalog.xstack.pw1) v(xtop.xanalog.xstack.dnw1) v(xtop.xanalog.xstack.dnw2) v(xtop.xanalog.xstack.dnw3) v(xtop.xanalog.xstack.dnw4)
++ v(xtop.xanalog.xstack.c2_b) v(xtop.xanalog.xstack.c3_1) v(xtop.xanalog.xstack.c3_2) v(xtop.xanalog.xstack.c3_3) v(xtop.xanalog.xstack.c3_b)
++ v(xtop.xanalog.xstack.c4_1) v(xtop.xanalog.xstack.c4_2) v(xtop.xanalog.xstack.c4_3) v(xtop.xanalog.xstack.c4_4) v(xtop.xanalog.xstack.c4_5) v(xtop.xanalog.xstack.c4_b)
 tran 5n 9.45u
 
 * WINDOWS
@@ -88,6 +90,29 @@ foreach k 1 2 3 4
   let vgd_peak_v = max(vgd_peak_v, vgd_peak)
 end
 
+* GATE CAPACITORS
+* Each MOS capacitor's gate against its bulk, over the RF part of the run: the
+* thin oxide's stress above, the edge of inversion below.
+let cap1 = v(xtop.xanalog.xstack.g2) - v(xtop.xanalog.xstack.c2_b)
+let cap2 = v(xtop.xanalog.xstack.g3) - v(xtop.xanalog.xstack.c3_1)
+let cap3 = v(xtop.xanalog.xstack.c3_2) - v(xtop.xanalog.xstack.c3_1)
+let cap4 = v(xtop.xanalog.xstack.c3_2) - v(xtop.xanalog.xstack.c3_3)
+let cap5 = v(xtop.xanalog.xstack.c3_b) - v(xtop.xanalog.xstack.c3_3)
+let cap6 = v(xtop.xanalog.xstack.g4) - v(xtop.xanalog.xstack.c4_1)
+let cap7 = v(xtop.xanalog.xstack.c4_2) - v(xtop.xanalog.xstack.c4_1)
+let cap8 = v(xtop.xanalog.xstack.c4_2) - v(xtop.xanalog.xstack.c4_3)
+let cap9 = v(xtop.xanalog.xstack.c4_4) - v(xtop.xanalog.xstack.c4_3)
+let cap10 = v(xtop.xanalog.xstack.c4_4) - v(xtop.xanalog.xstack.c4_5)
+let cap11 = v(xtop.xanalog.xstack.c4_b) - v(xtop.xanalog.xstack.c4_5)
+let cap_peak_v = 0
+let cap_low_v = 10
+foreach k 1 2 3 4 5 6 7 8 9 10 11
+  meas tran cap_high max cap$k from=$&t_rf to=$&t_end
+  meas tran cap_low min cap$k from=$&t_rf to=$&t_end
+  let cap_peak_v = max(cap_peak_v, cap_high)
+  let cap_low_v = min(cap_low_v, cap_low)
+end
+
 * TOP DRAIN
 * M4's drain inside the output route, where the class-F terminations are set
 let d4_cos = v(xtop.xanalog.xstack.d4)*cos(phase)
@@ -114,6 +139,10 @@ foreach k 1 2 3 4
   let well_reverse_min_v = min(well_reverse_min_v, well_min_dnw)
   echo "dnw{$k}_mean_v = $&well_mean_dnw"
 end
+foreach node c2_b c3_1 c3_3 c4_1 c4_3 c4_5
+  meas tran well_mean_cap avg v(xtop.xanalog.xstack.$node) from=$&t_mid to=$&t_end
+  echo "{$node}_mean_v = $&well_mean_cap"
+end
 
 * FINAL CODE
 meas tran core_v find v(vcore) at=$&t_rf
@@ -139,6 +168,8 @@ echo "g1_amplitude_v = $&g1_amplitude_v"
 echo "d4_min_v = $&d4_low"
 echo "d4_fundamental_v = $&d4_fundamental_v"
 echo "well_reverse_min_v = $&well_reverse_min_v"
+echo "cap_peak_v = $&cap_peak_v"
+echo "cap_low_v = $&cap_low_v"
 echo "settle_db = $&settle_db"
 echo "code = $&code"
 

@@ -1,19 +1,28 @@
-.subckt gate_bias vpa vss vb2 vb3 vb4
+.subckt gate_bias vpa vss vb2 vb3 vb4 vc2 vc3 vc4
 
 * DIVIDER
-XRA vpa vb4 vss sky130_fd_pr__res_high_po_0p35 l=0.5 $ shortest the kit draws, so vb4 sits at vpa and M4 keeps its drive at the knee
-XRB vb4 vb3 vss sky130_fd_pr__res_high_po_0p35 l=29 $ vb3 near 0.76 vpa, more drive for M3 at the knee
-XRC vb3 vb2 vss sky130_fd_pr__res_high_po_0p35 l=33.1
-XRD vb2 vss vss sky130_fd_pr__res_high_po_0p35 l=65.15 $ vb2 near 0.51 vpa, as high as M2r headroom allows with a 0.25 V drop on Rs
+XRA vpa vb4 vss sky130_fd_pr__res_high_po_0p35 l=0.50 $ shortest the kit draws, so vb4 sits at vpa and M4 keeps its drive at the knee
+XRB vb4 vb3 vss sky130_fd_pr__res_high_po_0p35 l=29.40 $ vb3 near 0.77 vpa, more drive for M3 at the knee
+XRC1 vb3 vc4 vss sky130_fd_pr__res_high_po_0p35 l=24.25 $ vc4 0.42 vpa under vb4 for the g4 chain
+XRC2 vc4 vb2 vss sky130_fd_pr__res_high_po_0p35 l=6.55 $ vb2 near 0.53 vpa, more ss_hot power against M1 stress at ff_hot
+XRD1 vb2 vc3 vss sky130_fd_pr__res_high_po_0p35 l=22.85 $ vc3 0.42 vpa under vb3 for the g3 chain
+XRD2 vc3 vc2 vss sky130_fd_pr__res_high_po_0p35 l=30.80
+XRD3 vc2 vss vss sky130_fd_pr__res_high_po_0p35 l=13.40 $ vc2 0.42 vpa under vb2 for the g2 capacitor
 
 * TAP FILTERS
 XC4 vb4 vss sky130_fd_pr__cap_mim_m3_1 w=51 l=51 $ with about 1.46 kohm above it the vb4 tap only filters above about 21 MHz
 XC3 vb3 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XC2 vb2 vss sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
+XCC4 vc4 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCC3 vc3 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCC2 vc2 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * WIRING
 CW2 vb2 vss 10f $ wire estimate
 CW3 vb3 vss 10f $ wire estimate
 CW4 vb4 vss 10f $ wire estimate
+CWC2 vc2 vss 10f $ wire estimate
+CWC3 vc3 vss 10f $ wire estimate
+CWC4 vc4 vss 10f $ wire estimate
 
 .ends

@@ -620,3 +620,248 @@ in build/model_dev. The findings and what was done:
        the current of the macro's final code from the code sweep
        (iq_macro_code_ma).
      - ``model`` at tt: code 31, 10.04 mA by the code sweep.
+
+Release 0.4: the drawn core at the capacitor corners that hurt it
+=================================================================
+
+Release 0.3 was run at corners its lock did not hold, with the waveforms read
+at the two worst, and its layout scripts, calibration, logic and model were
+read against Magic's flat extraction and unseen cases. A fresh reviewer then
+read the changed plan by hand calculation. The findings are R18 to R35 below.
+The lock now pairs each transistor corner with the capacitor corner that
+hurts it (ss_hot low R and C, ss_cold at 3.6 V with high R and C, ff_cold high
+R and C). No limit was eased.
+
+Extraction, node by node
+------------------------
+
+The build now extracts the stack flat before its fingers merge, and
+``layout/node_caps.py`` compares every named node's total capacitance with
+Magic's own flat extraction (``signoff extract layout/magic_flat.toml
+pa_stack``), failing beyond 5 %. The release 0.3 script's netlist against the
+same reference, on the release 0.3 layout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Release 0.3 merged (fF)
+     - Magic flat (fF)
+     - Error
+   * - pw1
+     - 2,241.8
+     - 185.4
+     - +1,109 %
+   * - pw2, pw3, pw4
+     - missing (on pw1)
+     - 321.9, 244.9, 244.7
+     -
+   * - vss
+     - missing (on pw1)
+     - 1,244.1
+     -
+   * - g1 to g4, n1 to n3, d4, s1
+     - within 0.61 %
+     -
+     -
+
+The flat merged netlist of the same layout matched every named node to
+0.01 %. The table of the signed-off layout is printed by every build
+(``make layout``, step ``node_caps``), and is repeated below for the release
+0.4 stack.
+
+The deep n-well junctions come next (R22). signoff refuses the kit's diode in
+the project's extracted netlist ("is not an extraction of this cell:
+model__parasitic__diode_ps2dn: 1 in the layout, 0 in the schematic") and in
+the schematic, because Magic extracts none ("0 in the layout, 1 in the
+schematic"), so ``layout/junctions.py`` replaces each junction's linear
+capacitance by the kit's diode capacitance at its bias (the well's mean
+voltage over the last window of ``pa`` at tt), with the drawn area and
+perimeter measured from the GDS. For the release 0.3 layout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Junction
+     - Area (um2)
+     - Perimeter (um)
+     - Bias (V)
+     - Magic (fF)
+     - Kit at bias (fF)
+   * - substrate to dnw1
+     - 1,231.4
+     - 257.6
+     - 3.300
+     - 169.2
+     - 179.8
+   * - substrate to dnw2
+     - 2,105.0
+     - 425.6
+     - 0.875
+     - 285.2
+     - 390.9
+   * - substrate to dnw3
+     - 1,605.8
+     - 329.6
+     - 1.658
+     - 217.4
+     - 267.5
+   * - substrate to dnw4
+     - 1,605.8
+     - 329.6
+     - 2.442
+     - 218.4
+     - 246.7
+   * - pw1 to dnw1
+     - 970.3
+     - 249.4
+     - 3.300
+     - 123.4
+     - 252.0
+
+The junctions stay linear, at their tt bias, and the pending list keeps a
+'tool:' row for it.
+
+Gate division against the capacitor corner
+------------------------------------------
+
+The candidates were compared on the stack bench (``pa_stack_rf``: the stack
+with the board networks, vb1 searched to 10 mA through 5 kohm, 6 dBm
+available), each as a schematic cell with every capacitor of the flat
+extraction of the release 0.3 layout appended, through ``signoff sim
+--schematic`` at the five locked corners and three crossings with R and C
+apart. omega (Cgs + Cx) / gm is taken at the quiescent point with Cx the
+extracted gate-source wiring (192, 151 and 145 fF on g2 to g4). Voltages are
+peaks, gate swings fundamental amplitudes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Corner
+     - pout (dBm), DE (%)
+     - Vds M1 / M2 / M3 / M4 (V)
+     - g2 / g3 / g4 swing (V)
+     - omega (Cgs + Cx) / gm, M2 / M3 / M4
+   * - MIM (release 0.3)
+     - tt
+     - 17.52, 41.0
+     - 1.67 / 1.58 / 1.53 / 1.67
+     - 0.39 / 1.34 / 2.15
+     - 0.092 / 0.077 / 0.076
+   * -
+     - ss_hot
+     - 14.98, 31.3
+     - 1.45 / 1.38 / 1.21 / 1.45
+     - 0.34 / 1.09 / 1.68
+     - 0.107 / 0.088 / 0.087
+   * -
+     - ss_cold
+     - 19.29, 48.4
+     - 1.80 / 1.71 / 1.83 / 2.02
+     - 0.40 / 1.47 / 2.50
+     - 0.088 / 0.074 / 0.073
+   * -
+     - ff_cold
+     - 19.81, 51.7
+     - 1.87 / 1.83 / 1.99 / 1.97
+     - 0.44 / 1.61 / 2.72
+     - 0.070 / 0.060 / 0.061
+   * - MIM, M3 and M4 at 1600 um
+     - ss_hot
+     - 15.48, 34.0
+     - 1.47 / 1.42 / 1.24 / 1.42
+     - 0.34 / 1.11 / 1.75
+     - 0.107 / 0.103 / 0.102
+   * -
+     - ss_cold
+     - 19.56, 50.5
+     - 1.79 / 1.79 / 1.85 / 1.99
+     - 0.40 / 1.48 / 2.55
+     - 0.087 / 0.085 / 0.084
+   * -
+     - ff_cold
+     - 19.95, 52.4
+     - 1.86 / 1.88 / 1.98 / 1.96
+     - 0.44 / 1.60 / 2.73
+     - 0.070 / 0.069 / 0.070
+   * - MOS capacitor to each gate's drain, no MIM
+     - tt
+     - 6.72, 6.6
+     - 2.16 / 0.93 / 0.95 / 1.08
+     - gate-source swing 0.07 / 0.06 / 0.06
+     - as the MIM
+   * -
+     - ff_cold
+     - 9.09, 9.1
+     - 2.48 / 1.00 / 1.01 / 1.06
+     -
+     -
+   * - MOS chains to a MIM foot, M3 and M4 at 1600 um
+     - tt
+     - 18.22, 46.0
+     - 1.65 / 1.62 / 1.59 / 1.74
+     - 0.36 / 1.30 / 2.21
+     - 0.092 / 0.090 / 0.089
+   * -
+     - ss_hot
+     - 16.20, 38.5
+     - 1.43 / 1.42 / 1.30 / 1.54
+     - 0.30 / 1.05 / 1.76
+     - 0.107 / 0.103 / 0.102
+   * -
+     - ss_cold
+     - 19.61, 50.8
+     - 1.81 / 1.79 / 1.83 / 1.99
+     - 0.40 / 1.48 / 2.55
+     - 0.087 / 0.085 / 0.084
+   * -
+     - ff_cold
+     - 19.99, 52.6
+     - 1.88 / 1.88 / 1.96 / 1.97
+     - 0.44 / 1.59 / 2.72
+     - 0.070 / 0.069 / 0.070
+
+How much of the capacitor corner each candidate passes, taking the low or high
+corner against typical capacitors at the same transistor corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - MIM
+     - MIM, wider M3 and M4
+     - MOS chains
+   * - ss_hot output
+     - 0.45 dB
+     - 0.35 dB
+     - 0.03 dB
+   * - worst Vds at ff_cold
+     - 0.08 V
+     - 0.06 V
+     - 0.01 V
+   * - M4's Vds at ss_cold
+     - 0.11 V
+     - 0.11 V
+     - 0.01 V
+
+Wider M3 and M4 alone pass 0.75 to 1.0 of the MIM spread. The gate-to-drain
+capacitor pulls the gate along with the drain, so the gate-source swing
+collapses and the whole swing lands on M1 (Design failures, "Gate capacitor to
+the drain fed the wrong phase"). The MOS chains follow no capacitor corner:
+each is a chain of nfet_01v8 capacitors at L = 0.5 um held in inversion
+(1.2 to 1.44 V of DC each, 0.9 to 2.0 V over the swing), joined gate to gate
+and bulk to bulk so that the bias nodes alternate between the gate's own tap
+and a tap 0.40 vpa below it, on a MIM foot six to ten times larger that only
+takes the DC. g2 needs one capacitor (0.44 V of swing at most), g3 four
+(1.6 V) and g4 six (2.7 V). Note that the simulated models here hold
+nfet_01v8's oxide at 4.148 nm at every corner, so the chains and Cgs both stay
+put in simulation, and only the MIM moves. With any candidate the ratio
+omega (Cgs + Cx) / gm stays at 0.06 to 0.11, below the plan's 0.13.
+
+With the capacitor corner taken out, the sharing still trades ss_hot output
+against stress at 3.6 V, at about 0.08 V on the worst device for each 0.2 dB
+at ss_hot. A stack that saturates at ss_hot swings about 3.8 V at d4 at 3.6 V,
+so the four Vds peaks add to about 7.8 V, or 1.95 V a device with perfect
+sharing. The 1.9 V target of the plan is therefore out of reach at 3.6 V with
+the 50 ohm load line, and the margin is put on the binding limits instead.

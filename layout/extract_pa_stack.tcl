@@ -23,7 +23,7 @@ extract all
 
 # NETLIST
 # Parallel fingers merge into one instance per fet (m = nf), which keeps the
-# pa bench near the schematic's CPU time; Magic's own netlist has 1,100 fets.
+# pa bench near the schematic's CPU time; Magic's own netlist has about 2,600 fets.
 ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
@@ -35,16 +35,48 @@ ext2spice -o pa_stack_magic.spice
 # ext2spice gives a merged fet as one finger with M = nf, and the kit draws a
 # device's mismatch from its own size, which would give M1 the spread of a
 # single 4 um finger. Each becomes one device of nf fingers, as in the schematic.
+# ext2spice writes a perimeter over 1000 um as 1.26984k
+proc number {text} {
+    if {[regexp {^(.*)k$} $text -> value]} {return [expr {$value * 1000}]}
+    return $text
+}
+
 set file [open pa_stack_magic.spice]
 set lines [split [read $file] \n]
 close $file
+set pattern {^(X\S+ (\S+) \S+ (\S+) \S+ sky130_fd_pr__nfet_01v8) ad=(\S+) pd=(\S+) as=(\S+) ps=(\S+) w=(\S+) l=(\S+) M=(\d+)$}
+
+# A MOS capacitor, drain and source on one net, comes with the whole net's
+# diffusion on one terminal of one device, so its net's totals are shared
+# among the devices on that net by finger count.
+foreach line $lines {
+    if {[regexp $pattern $line -> head drain source ad pd as ps w l count] && $drain eq $source} {
+        if {![info exists fingers($drain)]} {
+            array set fingers [list $drain 0]
+            array set area [list $drain 0]
+            array set perimeter [list $drain 0]
+        }
+        incr fingers($drain) $count
+        set area($drain) [expr {$area($drain) + [number $as]}]
+        set perimeter($drain) [expr {$perimeter($drain) + [number $ps]}]
+    }
+}
+
 set file [open pa_stack_magic.spice w]
 foreach line $lines {
     regsub {^\.subckt pa_stack_flat } $line {.subckt pa_stack } line
-    if {[regexp {^(X\S+ \S+ \S+ \S+ \S+ sky130_fd_pr__nfet_01v8) ad=(\S+) pd=(\S+) as=(\S+) ps=(\S+) w=(\S+) l=(\S+) M=(\d+)$} \
-            $line -> head ad pd as ps w l count]} {
-        set line [format "%s w=%g nf=%d l=%s ad=%g as=%g pd=%g ps=%g" $head [expr {$w * $count}] $count $l \
-            [expr {$ad * $count}] [expr {$as * $count}] [expr {$pd * $count}] [expr {$ps * $count}]]
+    if {[regexp $pattern $line -> head drain source ad pd as ps w l count]} {
+        if {$drain eq $source} {
+            set share [expr {double($count) / $fingers($drain) / 2}]
+            set ad [expr {$area($drain) * $share}]
+            set pd [expr {$perimeter($drain) * $share}]
+            set line [format "%s w=%g nf=%d l=%s ad=%g as=%g pd=%g ps=%g" $head [expr {$w * $count}] $count $l \
+                $ad $ad $pd $pd]
+        } else {
+            set line [format "%s w=%g nf=%d l=%s ad=%g as=%g pd=%g ps=%g" $head [expr {$w * $count}] $count $l \
+                [expr {[number $ad] * $count}] [expr {[number $as] * $count}] \
+                [expr {[number $pd] * $count}] [expr {[number $ps] * $count}]]
+        }
     }
     if {[regexp {sky130_fd_pr__nfet_01v8 .* M=} $line]} {
         set missed $line

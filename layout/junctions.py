@@ -15,19 +15,18 @@ NWELL = (64, 20)
 LABELS = [(68, 5), (67, 5), (69, 5), (70, 5)]
 
 # JUNCTIONS AT BIAS
-# Mean voltages of the wells over the last window of pa at tt (dnw{k}_mean_v,
-# signoff sim signoff/napstak.toml pa --corner tt on the release 0.3 stack),
+# Mean voltages of the wells over the last window of pa at tt (dnw{k}_mean_v
+# and {node}_mean_v of signoff sim signoff/napstak.toml pa --corner tt),
 # so each junction is taken at its operating reverse bias. pw1 sits at M1's
-# source, one strap above vss.
-BIAS = {"dnw1": 3.300, "dnw2": 0.875, "dnw3": 1.658, "dnw4": 2.442}
-JUNCTIONS = [
-    # anode, cathode, kit diode, what the junction is
-    ("vss", "dnw1", "sky130_fd_pr__model__parasitic__diode_ps2dn", "substrate to deep n-well"),
-    ("vss", "dnw2", "sky130_fd_pr__model__parasitic__diode_ps2dn", "substrate to deep n-well"),
-    ("vss", "dnw3", "sky130_fd_pr__model__parasitic__diode_ps2dn", "substrate to deep n-well"),
-    ("vss", "dnw4", "sky130_fd_pr__model__parasitic__diode_ps2dn", "substrate to deep n-well"),
-    ("pw1", "dnw1", "sky130_fd_pr__model__parasitic__diode_pw2dn", "M1's p-well to deep n-well"),
-]
+# source, one strap above vss. Every deep n-well drawn must have its bias here.
+BIAS = {
+    "dnw1": 3.300, "dnw2": 0.925, "dnw3": 1.688, "dnw4": 2.459,
+    "dnw_c2": 0.352, "dnw_c3_1": 1.131, "dnw_c3_3": 1.129,
+    "dnw_c4_1": 1.893, "dnw_c4_3": 1.894, "dnw_c4_5": 1.894,
+}
+PS2DN = "sky130_fd_pr__model__parasitic__diode_ps2dn"
+PW2DN = "sky130_fd_pr__model__parasitic__diode_pw2dn"
+JUNCTIONS = [("vss", well, PS2DN) for well in BIAS] + [("pw1", "dnw1", PW2DN)]
 
 
 def distance(box, point):
@@ -62,7 +61,7 @@ def well_geometry(gds):
         shapes = top.begin_shapes_rec(index)
         while not shapes.at_end():
             shape = shapes.shape()
-            if shape.is_text() and re.fullmatch(r"dnw\d+", shape.text.string):
+            if shape.is_text() and re.fullmatch(r"dnw\w*", shape.text.string):
                 # A tie's label may sit just outside its well, so the nearest well takes it.
                 point = shape.text.transformed(shapes.trans()).trans.disp.to_p()
                 polygon = min(deep.each(), key=lambda polygon: distance(polygon.bbox(), point))
@@ -132,8 +131,11 @@ def main(argv=None):
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/ngspice")
     try:
         wells = well_geometry(args.gds)
+        unknown = sorted(set(wells) - set(BIAS))
+        if unknown:
+            raise NetlistError(f"{args.gds}: no bias is given for the deep n-wells {unknown}")
         diodes = []
-        for anode, cathode, model, _ in JUNCTIONS:
+        for anode, cathode, model in JUNCTIONS:
             if cathode not in wells:
                 raise NetlistError(f"{args.gds}: no deep n-well carries the label {cathode}")
             geometry = wells[cathode]
@@ -143,14 +145,14 @@ def main(argv=None):
                 diodes.append((model, geometry["pwell_area"], geometry["pwell_perimeter"], BIAS[cathode]))
         values = kit_capacitance(diodes, models)
         text, magic = replace_junctions(Path(args.netlist).read_text(),
-                                        {(anode, cathode): value for (anode, cathode, *_), value in zip(JUNCTIONS, values)})
+                                        {(anode, cathode): value for (anode, cathode, _), value in zip(JUNCTIONS, values)})
     except (OSError, NetlistError) as error:
         print(f"junctions: {error}", file=sys.stderr)
         return 1
     Path(args.output).write_text(text)
-    print(f"{'junction':<12} {'area um2':>9} {'perim um':>9} {'bias V':>7} {'Magic fF':>9} {'kit fF':>8}")
-    for (anode, cathode, _, _), (_, area, perimeter, bias), value in zip(JUNCTIONS, diodes, values):
-        print(f"{anode + '-' + cathode:<12} {area:9.1f} {perimeter:9.1f} {bias:7.3f} "
+    print(f"{'junction':<15} {'area um2':>9} {'perim um':>9} {'bias V':>7} {'Magic fF':>9} {'kit fF':>8}")
+    for (anode, cathode, _), (_, area, perimeter, bias), value in zip(JUNCTIONS, diodes, values):
+        print(f"{anode + '-' + cathode:<15} {area:9.1f} {perimeter:9.1f} {bias:7.3f} "
               f"{magic[frozenset((anode, cathode))] * 1e15:9.2f} {value * 1e15:8.2f}")
     return 0
 

@@ -4,11 +4,11 @@ pa_stack output capacitance at the third harmonic
 VPA vpa 0 {vdd}
 VSTACK vss 0 0
 VB1 vb1 0 0.8
-XGB vpa 0 vb2 vb3 vb4 gate_bias
+XGB vpa 0 vb2 vb3 vb4 vc2 vc3 vc4 gate_bias
 
 * STACK
 * The drain is fed through an ideal choke so the AC run sees only the stack.
-XPA out in vb1 vb2 vb3 vb4 vpa vss ssense pa_stack
+XPA out in vb1 vb2 vb3 vb4 vpa vss ssense vc2 vc3 vc4 pa_stack
 LFEED vpa out 1u
 CIN in src 20p
 RSRC src 0 50 $ source impedance behind the input match's DC block

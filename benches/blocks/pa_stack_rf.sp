@@ -22,8 +22,8 @@ VB1 bias1 0 {vbias}
 RB1 bias1 vb1 5k $ current DAC output impedance
 
 * STACK AND BIAS
-XPA out rfin vb1 vb2 vb3 vb4 vpa vss ssense pa_stack
-XGB vpa 0 vb2 vb3 vb4 gate_bias
+XPA out rfin vb1 vb2 vb3 vb4 vpa vss ssense vc2 vc3 vc4 pa_stack
+XGB vpa 0 vb2 vb3 vb4 vc2 vc3 vc4 gate_bias
 
 * OUTPUT
 XON out choke load output_network
