@@ -4,9 +4,10 @@ napstak datasheet
 napstak is a 2.45 GHz transmit power amplifier macro on SKY130 for the radio
 of a wireless microcontroller. Four stacked nfet_01v8 devices, each in its own
 deep n-well, deliver 16 dBm or more into 50 ohm from the 3.3 V pad supply with
-6 dBm available at the input. The upper gates float at RF on MIM gate
-capacitors, so the drain swing divides between the four devices and none of
-them sees more than 2.0 V. The board's output network loads the stack as
+6 dBm available at the input. The upper gates float at RF on chains of MOS
+capacitors of the stack's own oxide, in series with MIM feet that take only
+the DC, so the drain swing divides between the four devices in the same way
+at either capacitor corner and none of them sees more than 2.0 V. The board's output network loads the stack as
 continuous class-F, with the second harmonic reactive and the third open.
 
 At start-up the macro calibrates its own quiescent current. A 1:50 replica of
@@ -113,18 +114,20 @@ Operating conditions
      - uA
 
 The input match and the output network are board parts, modelled as lumped
-networks with inductor Q of 15 and 30 (benches/board). The macro must see no
-RF while it calibrates.
+networks with inductor Q of 15 and 30 (benches/board). The input match holds a
+383 ohm shunt at the gate side of its DC block and a trap at 4.9 GHz, which
+give S11 of -13.7 dB or better from 2.2 to 2.7 GHz at every corner. The macro
+must see no RF while it calibrates.
 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one whole sign-off run of the release 0.3
-sources (``signoff run signoff/napstak.toml``, 2026-12-20, SIGNOFF PASS), with
-pa_stack and replica extracted from their layouts (capacitance only) and the
-bias DAC, gate bias divider and latch as schematics. The plots are drawn from
-the same run by ``make datasheet``. RF figures are at 6 dBm available and
-2.45 GHz.
+Every figure below comes from one whole sign-off run of the release 0.4
+sources (``signoff run signoff/napstak.toml``, 2026-12-21), with pa_stack and
+replica extracted from their layouts (capacitance only, the deep n-well
+junctions at the kit's diode capacitance at their bias) and the bias DAC, gate
+bias divider and latch as schematics. The plots are drawn from the same run by
+``make datasheet``. RF figures are at 6 dBm available and 2.45 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -139,95 +142,112 @@ the same run by ``make datasheet``. RF figures are at 6 dBm available and
      - Limit
      - Unit
    * - Output power
-     - 17.90
-     - 17.49
-     - 16.18
-     - 19.50
-     - 18.03
+     - 17.98
+     - 19.36
+     - 16.05
+     - 19.73
+     - 18.51
      - >= 16
      - dBm
    * - Drain efficiency
-     - 41.8
-     - 43.8
-     - 36.9
-     - 46.9
-     - 38.4
+     - 43.7
+     - 48.4
+     - 37.2
+     - 50.2
+     - 42.7
      - >= 30
      - %
    * - Peak Vds, worst device
-     - 1.83 (M4)
-     - 1.92 (M4)
-     - 1.71 (M4)
-     - 1.93 (M4)
-     - 1.86 (M1)
+     - 1.72 (M4)
+     - 1.95 (M4)
+     - 1.54 (M4)
+     - 1.96 (M3)
+     - 1.90 (M1)
      - <= 2.0
      - V
    * - Peak Vgd, worst device
-     - 1.52
-     - 1.48
-     - 1.37
-     - 1.75
-     - 1.78
+     - 1.55
+     - 1.70
+     - 1.51
+     - 1.76
+     - 1.81
+     - <= 2.0
+     - V
+   * - Peak gate-to-bulk voltage of a gate capacitor
+     - 1.76
+     - 1.94
+     - 1.55
+     - 1.98
+     - 1.92
      - <= 2.0
      - V
    * - Supply power, vpa and vcore
-     - 148.6
-     - 129.0
-     - 113.3
-     - 191.5
-     - 166.6
+     - 144.7
+     - 179.4
+     - 109.4
+     - 188.3
+     - 167.3
      - <= 240 at tt
      - mW
    * - Quiescent current, calibrated
-     - 10.02
-     - 10.41
-     - 10.04
-     - 9.73
-     - 9.66
+     - 10.12
+     - 10.61
+     - 10.14
+     - 9.77
+     - 9.77
      - 9 to 11
      - mA
    * - Quiescent current at the reset code
-     - 10.52
-     - 12.84
-     - 10.54
-     - 10.73
-     - 8.82
+     - 10.06
+     - 12.93
+     - 7.55
+     - 14.14
+     - 8.54
      -
      - mA
    * - Final code
      - 31
-     - 28
-     - 31
-     - 30
+     - 27
+     - 38
+     - 24
      - 34
      -
      -
+   * - Worst S11, 2.2 to 2.7 GHz
+     - -14.9
+     - -14.6
+     - -13.7
+     - -14.1
+     - -14.9
+     - <= -10
+     - dB
    * - Least stability factor K, 0.1 to 10 GHz
-     - 0.91
-     - 0.68
-     - 1.10
-     - 0.71
-     - 0.98
+     - 2.99
+     - 1.68
+     - 3.04
+     - 2.55
+     - 4.45
      - > 1 (goal)
      -
 
-The corners are tt (3.3 V, 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C, high
-resistors and capacitors), ss_hot (3.0 V, 1.62 V, 85 C, high), ff_cold (3.6 V,
-1.98 V, -40 C, low) and ff_hot (3.6 V, 1.98 V, 85 C, low).
+The corners are tt (3.3 V, 1.8 V, 27 C), ss_cold (3.6 V, 1.62 V, -40 C, high
+resistors and capacitors), ss_hot (3.0 V, 1.62 V, 85 C, low), ff_cold (3.6 V,
+1.98 V, -40 C, high) and ff_hot (3.6 V, 1.98 V, 85 C, low). Each transistor
+corner is paired with the capacitor corner that hurts it.
 
 At tt we also measured:
 
-- Output power 18.03 dBm at 2.2 GHz and 17.41 dBm at 2.7 GHz, with drain
-  efficiency 42.0 % and 36.5 % (limits 15 dBm and 25 %).
-- Spur from 20 mV of 40 MHz ripple on vpa: -53.5 dBc (limit -40 dBc).
-- Calibrated quiescent current over 20 mismatch samples: 9.41 to 10.39 mA.
-  Before calibration the same samples spread 1.71 % (sigma over mean).
-- Every deep n-well junction stays at least 0.104 V reverse-biased over the
-  whole run (ss_cold), and the output settles within 0.048 dB (ss_hot).
+- Output power 18.01 dBm at 2.2 GHz and 17.20 dBm at 2.7 GHz, with drain
+  efficiency 44.5 % and 37.6 % (limits 15 dBm and 25 %).
+- S11 of -15.0, -16.1 and -14.9 dB at 2.2, 2.45 and 2.7 GHz.
+- Spur from 20 mV of 40 MHz ripple on vpa: -53.6 dBc (limit -40 dBc).
+- Calibrated quiescent current over 20 mismatch samples: 9.45 to 10.49 mA.
+  Before calibration the same samples spread 2.16 % (sigma over mean).
+- Every deep n-well junction stays at least 0.109 V reverse-biased over the
+  whole run (ff_cold), and the output settles within 0.014 dB (ss_hot).
 
-The stability factor stays below 1 near 1 GHz at four corners, below the band,
-so the source and load must stay close to 50 ohm there. This goal of the
-specification is not met.
+The margins on the binding rows are thin: 0.05 dB of output at ss_hot and
+37 mV of Vds at ff_cold.
 
 Behavioural model
 -----------------
@@ -256,24 +276,24 @@ macro's own extracted ``pa`` run.
      - Limit
      - Unit
    * - Model against the calibrated macro, output at 6 dBm
-     - 0.017
+     - 0.044
      - <= 0.5
      - dB
    * - Total output of two tones at -25 dBc IMD3
-     - 15.05
+     - 14.48
      - >= 11 (goal)
      - dBm
    * - Knee Vk of the supply pushing
-     - 1.30
+     - 1.14
      -
      - V
    * - Phase pushing
-     - 2.1
+     - 3.9
      -
      - deg/V
 
 Below the crossing, the gain's expansion puts a hump in the IMD3 curve. The
-model bench reports it 0.25 dB below -25 dBc, but that margin is the spacing
+model bench reports it 0.10 dB below -25 dBc, but that margin is the spacing
 of the bench's 400-point drive grid, not the hump's height (design review,
 third round, R27). The model's margin is taken off the grid in the next
 release.

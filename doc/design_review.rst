@@ -670,6 +670,201 @@ The flat merged netlist of the same layout matched every named node to
 (``make layout``, step ``node_caps``), and is repeated below for the release
 0.4 stack.
 
+For the release 0.4 stack (``make layout`` on the release 0.4 sources), every
+named node against Magic's flat extraction, in fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Ours
+     - Magic flat
+     - Error
+   * - c2_b
+     - 1,647.86
+     - 1,647.86
+     - 0.00%
+   * - c3_1
+     - 628.97
+     - 628.97
+     - 0.00%
+   * - c3_2
+     - 316.89
+     - 316.89
+     - 0.00%
+   * - c3_3
+     - 493.71
+     - 493.71
+     - -0.00%
+   * - c3_b
+     - 379.77
+     - 379.77
+     - 0.00%
+   * - c4_1
+     - 289.91
+     - 289.91
+     - -0.00%
+   * - c4_2
+     - 138.39
+     - 138.39
+     - 0.00%
+   * - c4_3
+     - 214.38
+     - 214.38
+     - 0.00%
+   * - c4_4
+     - 110.35
+     - 110.35
+     - 0.00%
+   * - c4_5
+     - 177.10
+     - 177.10
+     - 0.00%
+   * - c4_b
+     - 145.89
+     - 145.89
+     - 0.00%
+   * - d4
+     - 415.68
+     - 415.68
+     - 0.00%
+   * - dnw1
+     - 307.08
+     - 307.08
+     - 0.00%
+   * - dnw2
+     - 521.02
+     - 521.02
+     - 0.00%
+   * - dnw3
+     - 521.11
+     - 521.11
+     - 0.00%
+   * - dnw4
+     - 524.23
+     - 524.23
+     - 0.00%
+   * - dnw_c2
+     - 675.05
+     - 675.05
+     - -0.00%
+   * - dnw_c3_1
+     - 604.28
+     - 604.28
+     - 0.00%
+   * - dnw_c3_3
+     - 464.73
+     - 464.73
+     - 0.00%
+   * - dnw_c4_1
+     - 299.66
+     - 299.66
+     - -0.00%
+   * - dnw_c4_3
+     - 223.36
+     - 223.36
+     - 0.00%
+   * - dnw_c4_5
+     - 185.32
+     - 185.32
+     - 0.00%
+   * - g1
+     - 154.77
+     - 154.77
+     - 0.00%
+   * - g2
+     - 669.65
+     - 669.65
+     - -0.00%
+   * - g3
+     - 425.31
+     - 425.31
+     - 0.00%
+   * - g4
+     - 316.27
+     - 316.27
+     - -0.00%
+   * - in
+     - 0.76
+     - 0.76
+     - 0.00%
+   * - n1
+     - 584.07
+     - 584.07
+     - -0.00%
+   * - n2
+     - 785.18
+     - 785.18
+     - 0.00%
+   * - n3
+     - 785.16
+     - 785.16
+     - -0.00%
+   * - out
+     - 61.66
+     - 61.66
+     - 0.00%
+   * - pw1
+     - 188.47
+     - 188.47
+     - 0.00%
+   * - pw2
+     - 328.38
+     - 328.38
+     - -0.00%
+   * - pw3
+     - 328.45
+     - 328.45
+     - -0.00%
+   * - pw4
+     - 328.84
+     - 328.84
+     - 0.00%
+   * - s1
+     - 177.90
+     - 177.90
+     - 0.00%
+   * - source_sense
+     - 1.37
+     - 1.37
+     - 0.00%
+   * - vb1
+     - 0.63
+     - 0.63
+     - 0.00%
+   * - vb2
+     - 0.63
+     - 0.63
+     - 0.00%
+   * - vb3
+     - 21.21
+     - 21.21
+     - 0.00%
+   * - vb4
+     - 18.12
+     - 18.12
+     - 0.00%
+   * - vc2
+     - 22.54
+     - 22.54
+     - 0.00%
+   * - vc3
+     - 25.57
+     - 25.57
+     - 0.00%
+   * - vc4
+     - 26.68
+     - 26.68
+     - 0.00%
+   * - vpa
+     - 0.89
+     - 0.89
+     - 0.00%
+   * - vss
+     - 3,823.04
+     - 3,823.04
+     - -0.00%
+
 The deep n-well junctions come next (R22). signoff refuses the kit's diode in
 the project's extracted netlist ("is not an extraction of this cell:
 model__parasitic__diode_ps2dn: 1 in the layout, 0 in the schematic") and in
@@ -712,6 +907,87 @@ perimeter measured from the GDS. For the release 0.3 layout:
      - 2.442
      - 218.4
      - 246.7
+   * - pw1 to dnw1
+     - 970.3
+     - 249.4
+     - 3.300
+     - 123.4
+     - 252.0
+
+For the release 0.4 stack, with the chains' six wells (``make layout`` on the
+release 0.4 sources, biases from ``pa`` at tt on the first sizing of the
+chains; the final sizing moves them by 8 mV at most in the sign-off run's
+``pa`` at tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Junction
+     - Area (um2)
+     - Perimeter (um)
+     - Bias (V)
+     - Magic (fF)
+     - Kit at bias (fF)
+   * - substrate to dnw1
+     - 1,231.4
+     - 257.6
+     - 3.300
+     - 169.1
+     - 179.8
+   * - substrate to dnw2
+     - 2,105.0
+     - 425.6
+     - 0.925
+     - 284.8
+     - 387.2
+   * - substrate to dnw3
+     - 2,105.0
+     - 425.6
+     - 1.688
+     - 284.4
+     - 345.4
+   * - substrate to dnw4
+     - 2,105.0
+     - 425.6
+     - 2.459
+     - 285.6
+     - 319.1
+   * - substrate to dnw_c2
+     - 2,795.6
+     - 234.2
+     - 0.352
+     - 354.5
+     - 343.8
+   * - substrate to dnw_c3_1
+     - 2,505.3
+     - 216.8
+     - 1.131
+     - 317.7
+     - 253.8
+   * - substrate to dnw_c3_3
+     - 1,924.8
+     - 182.1
+     - 1.129
+     - 245.6
+     - 205.3
+   * - substrate to dnw_c4_1
+     - 1,238.8
+     - 141.0
+     - 1.893
+     - 159.9
+     - 131.7
+   * - substrate to dnw_c4_3
+     - 922.2
+     - 122.0
+     - 1.894
+     - 120.4
+     - 108.5
+   * - substrate to dnw_c4_5
+     - 763.9
+     - 112.5
+     - 1.894
+     - 100.7
+     - 96.8
    * - pw1 to dnw1
      - 970.3
      - 249.4
@@ -865,3 +1141,160 @@ at ss_hot. A stack that saturates at ss_hot swings about 3.8 V at d4 at 3.6 V,
 so the four Vds peaks add to about 7.8 V, or 1.95 V a device with perfect
 sharing. The 1.9 V target of the plan is therefore out of reach at 3.6 V with
 the 50 ohm load line, and the margin is put on the binding limits instead.
+
+The findings
+------------
+
+Unless a row says otherwise, figures come from ``signoff sim
+signoff/napstak.toml pa --corner ...`` on the release 0.4 sources, with the
+stack and replica extracted and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 27 36
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the release that takes it
+     - Test or run, and result
+   * - R18
+     - Capacitor corner. At ss, 3.0 V, 85 C with low capacitors the drawn
+       core gave 15.50 dBm; at 3.6 V, -40 C with high capacitors M4 took
+       2.14 to 2.20 V.
+     - high
+     - Lock re-paired. Gate capacitors made of chains of nfet_01v8
+       capacitors on MIM feet, M3 and M4 at 1600 um.
+     - ``pa`` at the five locked corners: 16.05 dBm at ss_hot, M4 at
+       1.95 V at ss_cold, M3 at 1.96 V at ff_cold. ``make crossings``
+       below. The stack bench comparison above.
+   * - R19
+     - The merged extraction put about 0.8 pF on wrong nodes while its total
+       matched Magic's.
+     - high
+     - Flat before merging; every named node held to Magic's flat extraction
+       within 5 %, failing the build.
+     - ``make layout`` (``node_caps``): the release 0.3 script's netlist
+       fails on pw1 to pw4 and vss; the release 0.4 netlist matches every
+       node to 0.01 %. Table below.
+   * - R20
+     - The m2 gate rails under the m3 drain plates added 76 to 107 fF of
+       wiring Cgd per device.
+     - medium
+     - Plates cross the rails on metal4, strips rise alone, gate rails moved
+       out.
+     - Magic's flat extraction of the repaired layout: g1-n1 76.3 to
+       34.4 fF, g2-n2 107.5 to 53.5 fF, g3-n3 81.4 to 40.2 fF, g4-d4 79.4
+       to 41.8 fF. About 18 fF of what is left lies inside the kit's device.
+   * - R21
+     - C2 fed M2's row from one end through about 7 ohm of rail.
+     - medium
+     - Split in the repair (about 3.5 ohm to the far finger). The redraw
+       with the chains undid it: MC2a's one well sits at the west end of M2's
+       row, so the far fingers again see the whole rail. Open for release
+       0.5, where MC2a is split into two wells, one at each end.
+     - Layout read after the redraw. No run covers the lag, which the lumped
+       extraction cannot show.
+   * - R22
+     - Deep n-well junctions as fixed capacitors, 10 to 27 % below the kit's
+       diode at bias.
+     - low
+     - Each junction at the kit's diode capacitance at its bias, from the
+       drawn area and perimeter; the diode itself is refused by signoff, so a
+       'tool:' row stands in the pending list.
+     - ``make layout`` (``junctions``): table below.
+   * - R23
+     - The replica's fingers carry 0.875 of an M1 finger's current in the
+       kit's stress model; no netlist passes sa and sb.
+     - high
+     - Release 0.5.
+     - None in this release.
+   * - R24
+     - Calibrated spread 2.86 % sigma against 2.01 % uncalibrated at tt.
+     - high
+     - Release 0.5.
+     - None in this release. The 20-sample row stays met (signoff run).
+   * - R25
+     - Reset released without a synchroniser.
+     - high
+     - Release 0.5.
+     - None in this release.
+   * - R26
+     - S11 -2.2 dB at 2.45 GHz, K 0.68 near 1.1 GHz.
+     - medium
+     - Board match of two L-C sections with a 383 ohm shunt at the gate and
+       a trap at 4.9 GHz.
+     - ``kfactor``: S11 at most -13.2 dB from 2.2 to 2.7 GHz and K at least
+       1.50 at the five locked corners (run on the release 0.3 stack with
+       the new match, build/match/k3); the sign-off run's figures are in the
+       README.
+   * - R27
+     - The model clips gain, not output; pushing from a step; the IMD3 margin
+       is the grid's spacing.
+     - medium
+     - Release 0.5. The claim that the IMD3 figure is fragile is withdrawn
+       now (R30).
+     - None in this release.
+   * - R28
+     - 2:1 load mismatch: 2.08 V on M4 at 40 + j30 ohm at tt.
+     - medium
+     - Printed now; protection after power control.
+     - ``make mismatch``: table below.
+   * - R29
+     - No enable; the datasheet lacks what an integrator needs.
+     - medium
+     - Release 0.5.
+     - None in this release.
+   * - R30
+     - Two claims rested on the faults above.
+     - low
+     - "keeps all of Magic's capacitance" now reads per node; the IMD3
+       fragility claim is withdrawn from the datasheet and README.
+     - This document; README; datasheet.
+   * - R31
+     - A gate-to-source MIM lowers each upper device's cut-off; wider devices
+       alone pass most of the MIM spread.
+     - high
+     - Not used. Chains of the stack's own oxide instead.
+     - The stack bench comparison above (wider M3 and M4 pass 0.75 to 1.0
+       of the spread, the chains 0.03 dB and 0.01 V).
+   * - R32
+     - A bottom gate at vss with the drive present overstresses M1.
+     - high
+     - Release 0.5 (standby) and 0.6 (power levels).
+     - None in this release.
+   * - R33
+     - Standby core current.
+     - high
+     - Release 0.5.
+     - None in this release.
+   * - R34
+     - An on-chip res_high_po shunt moves the drive the wrong way at both
+       re-paired corners.
+     - medium
+     - The resistive part sits on the board.
+     - ``kfactor`` and ``pa`` at every locked corner with the board match.
+   * - R35
+     - CI time grows with copies, levels and wake runs.
+     - medium
+     - The new long runs are make targets (``make crossings``,
+       ``make mismatch``).
+     - CI wall time in the README.
+
+Waveforms behind the figures
+----------------------------
+
+The ``pa`` decks of the sign-off run at ss_hot and ff_cold were run again with
+the drain, every stack node, every chain node and the bias taps written out
+(build/waves). The four Vds peaks of the last two periods line up with the
+drain peak but for M1, whose Vds peaks near the drain's trough as its gate
+swings up. At ff_cold M3 and M4 reach their run-wide peaks (1.96 and 1.90 V)
+in the first 12 ns of RF, against 1.89 and 1.85 V settled, so the stress row
+binds on the turn-on, as in release 0.3; at ss_hot M4's 1.54 V is also a
+turn-on peak (1.51 V settled). The worst Vgd is M1's at both corners
+(-1.76 V at ff_cold, +1.50 V at ss_hot). Every chain capacitor stays between
+0.91 and 1.55 V at ss_hot and between 1.01 and 1.98 V at ff_cold, the top
+capacitor of the g4 chain (MC4a) at both ends. vb1 carries 140 to 160 mV of
+RF peak to peak. vb2, vb3 and the chain taps carry up to 30 mV and move by
+under 2 mV at ss_hot; at ff_cold vb2 and vc4 settle 11 mV low and vb3 and vc3
+6 mV low, which the output's settling figure (0.003 dB) already includes.

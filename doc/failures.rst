@@ -325,3 +325,25 @@ Junction test that loaded the whole kit
 The first tests of the junction step took 135 s, because each ngspice run
 loaded the kit's whole typical library for two diode cards. The step now reads
 the two diode cards and the typical corner's multipliers alone.
+
+Extraction of the MOS capacitors
+--------------------------------
+The first extraction of the stack with its MOS capacitor chains was cut short
+and then gave capacitor junctions about 160 times too large. ext2spice writes
+a perimeter over 1,000 um as ``1.26984k``, which the finger merge did not read,
+and for a fet whose drain is its source Magic puts the whole net's diffusion on
+one device, which the merge then multiplied by the finger count. The merge now
+reads the ``k`` suffix and shares each such net's diffusion among its devices
+by finger count.
+
+Chains sized on the old wiring
+------------------------------
+The chains first sized on the release 0.3 wiring put M4 at 2.06 to 2.08 V at
+ss_cold and ff_cold once the drain plates crossed the gate rails on metal4,
+and the top capacitor of the g4 chain left inversion (0.87 V) at ss_hot
+(``pa_stack_rf`` on candidate cells with the repaired extraction's wiring).
+The chains were sized again on that wiring, with about 22 % less capacitance
+on g3 and g4 and the chain taps 0.42 vpa under their gates, and once more on
+the drawn chains' own extraction, which gave 2.03 V on M4 at ss_cold
+(``signoff sim signoff/napstak.toml pa``) until the g4 chain lost another
+15 % and the g2 and g3 chains gained 15 and 10 %.
