@@ -327,20 +327,25 @@ Device stress
 -------------
 
 At ff_cold the drain swing is largest. In the same sign-off run (extracted
-core) the four devices share it within 0.12 V, and M4 carries the most. The
-waveforms behind these peaks were read at ss_hot and ff_cold (design review,
-third round).
+core) the four devices share it within 0.12 V, and M3 carries the most
+(1.96 V). That peak, like M4's, comes in the first 12 ns of RF; settled, M3
+and M4 peak at 1.89 and 1.85 V. Each gate capacitor of the chains stays
+between 1.01 and 1.98 V gate to bulk, in inversion and within the thin
+oxide's 2.0 V. The waveforms behind these peaks were read at ss_hot and
+ff_cold (design review, release 0.4). At a 2:1 load mismatch at tt the worst
+device reaches 1.93 V (M4, 40 + j30 ohm, ``make mismatch``).
 
 .. image:: img/stress_ff_cold.png
 
 Layout
 ------
 
-The stack with its gate capacitors occupies 23,280 um2 and the replica
-3,911 um2 (bounding boxes, from the same sign-off run). Both are clean in
-Magic's DRC and match their schematics in netgen LVS in their own sign-off
-configurations (``signoff run signoff/pa_stack.toml`` and
-``signoff/replica.toml``, run whole by CI on 2026-12-21).
+The stack with its gate capacitor chains occupies 75,941 um2 and the replica
+3,911 um2 (bounding boxes, from the same sign-off run). The chains' MIM feet
+hold about 13,500 um2 of MIM. Both blocks are clean in Magic's DRC
+and match their schematics in netgen LVS in their own sign-off configurations
+(``signoff run signoff/pa_stack.toml`` and ``signoff/replica.toml``, both
+SIGNOFF PASS on the release 0.4 sources).
 
 .. list-table::
    :header-rows: 0
@@ -351,6 +356,9 @@ configurations (``signoff run signoff/pa_stack.toml`` and
 Limits not met
 --------------
 
-Four crossings of the specification's ranges, outside the locked corners, miss
-on the drawn core. They are listed in ``signoff/pending`` with their best
-figures and the attempts behind them (doc/attempts).
+Every row of the specification is met at every locked corner, and every row
+of the ``pa`` and ``cal`` benches at the 31 crossings of its ranges that
+``make crossings`` runs. The margins are thin
+(0.05 dB of output at ss_hot, 37 mV of Vds at ff_cold), and the design's own
+targets of 16.3 dBm and 1.9 V, and 2.0 V at the band edges at ff_cold (2.02 V
+at 2.7 GHz), are not reached. They are listed in ``signoff/pending``.

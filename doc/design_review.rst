@@ -1298,3 +1298,234 @@ capacitor of the g4 chain (MC4a) at both ends. vb1 carries 140 to 160 mV of
 RF peak to peak. vb2, vb3 and the chain taps carry up to 30 mV and move by
 under 2 mV at ss_hot; at ff_cold vb2 and vc4 settle 11 mV low and vb3 and vc3
 6 mV low, which the output's settling figure (0.003 dB) already includes.
+
+Crossings
+---------
+
+``make crossings`` ran ``pa`` and ``cal`` at 31 cases with the drawn stack
+and replica (build/crossings), 16 of them with the resistor and capacitor
+corners apart. A case is given as process, pad supply, core rail, temperature
+and resistor and capacitor corner. Every case meets every binding row. The
+worst cases are the locked corners themselves or lie within 1 mV and 0.01 dB
+of them (ff with high R and low C at 3.6 V, 85 C against ff_hot; ss with high
+R and low C at 3.0 V, 85 C against ss_hot), so no case was added as a corner
+of the sign-off configuration. At 3.0 V the least gate-to-bulk voltage of a
+chain capacitor falls to 0.86 V, under the 0.9 V that the stretch row prints,
+because the chains' taps scale with vpa.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Conditions
+     - pa: dBm, %, worst Vds, worst Vgd (V)
+     - Chain capacitors, max / min (V)
+     - cal: mA
+   * - ff_low_supply_cold
+     - ff, 3.0 V, 1.62 V, -40 C, nominal
+     - 17.69, 45.6, 1.66 (M4), 1.60
+     - 1.63 / 0.86
+     - 9.81
+   * - ff_low_supply_hot
+     - ff, 3.0 V, 1.62 V, 85 C, nominal
+     - 16.53, 38.5, 1.50 (M1), 1.47
+     - 1.58 / 0.89
+     - 9.89
+   * - tt_low_supply_cold
+     - tt, 3.0 V, 1.62 V, -40 C, nominal
+     - 17.38, 44.0, 1.67 (M4), 1.62
+     - 1.61 / 0.87
+     - 9.91
+   * - tt_low_supply_hot
+     - tt, 3.0 V, 1.62 V, 85 C, nominal
+     - 16.36, 38.4, 1.54 (M4), 1.49
+     - 1.57 / 0.89
+     - 9.99
+   * - ss_rlow_cold
+     - ss, 3.0 V, 1.62 V, -40 C, low
+     - 17.15, 43.1, 1.68 (M4), 1.64
+     - 1.59 / 0.89
+     - 10.20
+   * - ss_rlow_hot
+     - ss, 3.0 V, 1.62 V, 85 C, low
+     - 16.05, 37.2, 1.54 (M4), 1.51
+     - 1.55 / 0.91
+     - 10.14
+   * - ff_rhigh_cold
+     - ff, 3.6 V, 1.98 V, -40 C, high
+     - 19.73, 50.2, 1.96 (M3), 1.76
+     - 1.98 / 1.01
+     - 9.77
+   * - ff_rhigh_hot
+     - ff, 3.6 V, 1.98 V, 85 C, high
+     - 18.55, 42.9, 1.90 (M1), 1.80
+     - 1.92 / 1.04
+     - 9.91
+   * - tt_rhigh_cold
+     - tt, 3.3 V, 1.8 V, -40 C, high
+     - 18.56, 46.8, 1.81 (M4), 1.59
+     - 1.78 / 0.94
+     - 10.17
+   * - tt_rhigh_hot
+     - tt, 3.3 V, 1.8 V, 85 C, high
+     - 17.53, 41.1, 1.67 (M1), 1.57
+     - 1.74 / 0.97
+     - 10.30
+   * - tt_rlow_cold
+     - tt, 3.3 V, 1.8 V, -40 C, low
+     - 18.51, 46.7, 1.79 (M4), 1.59
+     - 1.78 / 0.95
+     - 10.04
+   * - tt_rlow_hot
+     - tt, 3.3 V, 1.8 V, 85 C, low
+     - 17.47, 40.8, 1.68 (M1), 1.58
+     - 1.74 / 0.97
+     - 9.97
+   * - tt_high_supply_low_core
+     - tt, 3.6 V, 1.62 V, 27 C, nominal
+     - 18.91, 45.7, 1.85 (M1), 1.75
+     - 1.93 / 1.03
+     - 9.90
+   * - ff_hot_low_core
+     - ff, 3.6 V, 1.62 V, 85 C, high
+     - 18.55, 42.9, 1.90 (M1), 1.80
+     - 1.92 / 1.04
+     - 9.86
+   * - ss_cold_high_supply
+     - ss, 3.6 V, 1.62 V, -40 C, high
+     - 19.36, 48.4, 1.95 (M4), 1.70
+     - 1.94 / 1.03
+     - 10.61
+   * - ss_rhigh_clow_3v0_cold
+     - ss, 3.0 V, 1.62 V, -40 C, R high, C low
+     - 17.18, 43.1, 1.70 (M4), 1.65
+     - 1.59 / 0.88
+     - 10.55
+   * - ss_rhigh_clow_3v0_hot
+     - ss, 3.0 V, 1.62 V, 85 C, R high, C low
+     - 16.06, 37.2, 1.56 (M4), 1.51
+     - 1.55 / 0.91
+     - 10.12
+   * - ss_rhigh_clow_3v6_cold
+     - ss, 3.6 V, 1.98 V, -40 C, R high, C low
+     - 19.35, 48.4, 1.94 (M4), 1.71
+     - 1.94 / 1.03
+     - 10.11
+   * - ss_rhigh_clow_3v6_hot
+     - ss, 3.6 V, 1.98 V, 85 C, R high, C low
+     - 18.21, 42.0, 1.86 (M1), 1.74
+     - 1.89 / 1.06
+     - 10.23
+   * - ff_rlow_chigh_3v0_cold
+     - ff, 3.0 V, 1.62 V, -40 C, R low, C high
+     - 17.68, 45.6, 1.65 (M4), 1.59
+     - 1.63 / 0.86
+     - 9.58
+   * - ff_rlow_chigh_3v0_hot
+     - ff, 3.0 V, 1.62 V, 85 C, R low, C high
+     - 16.50, 38.5, 1.50 (M1), 1.46
+     - 1.58 / 0.89
+     - 9.57
+   * - ff_rlow_chigh_3v6_cold
+     - ff, 3.6 V, 1.98 V, -40 C, R low, C high
+     - 19.71, 50.2, 1.96 (M3), 1.76
+     - 1.98 / 1.01
+     - 9.87
+   * - ff_rlow_chigh_3v6_hot
+     - ff, 3.6 V, 1.98 V, 85 C, R low, C high
+     - 18.53, 42.8, 1.90 (M1), 1.80
+     - 1.92 / 1.04
+     - 9.77
+   * - ss_rlow_chigh_3v0_cold
+     - ss, 3.0 V, 1.62 V, -40 C, R low, C high
+     - 17.17, 43.2, 1.69 (M4), 1.64
+     - 1.59 / 0.88
+     - 10.20
+   * - ss_rlow_chigh_3v0_hot
+     - ss, 3.0 V, 1.62 V, 85 C, R low, C high
+     - 16.10, 37.4, 1.55 (M4), 1.51
+     - 1.56 / 0.91
+     - 10.14
+   * - ss_rlow_chigh_3v6_cold
+     - ss, 3.6 V, 1.98 V, -40 C, R low, C high
+     - 19.34, 48.3, 1.93 (M4), 1.70
+     - 1.94 / 1.03
+     - 10.01
+   * - ss_rlow_chigh_3v6_hot
+     - ss, 3.6 V, 1.98 V, 85 C, R low, C high
+     - 18.21, 42.0, 1.86 (M1), 1.73
+     - 1.89 / 1.06
+     - 10.33
+   * - ff_rhigh_clow_3v0_cold
+     - ff, 3.0 V, 1.62 V, -40 C, R high, C low
+     - 17.67, 45.5, 1.66 (M4), 1.60
+     - 1.63 / 0.86
+     - 9.59
+   * - ff_rhigh_clow_3v0_hot
+     - ff, 3.0 V, 1.62 V, 85 C, R high, C low
+     - 16.50, 38.4, 1.50 (M1), 1.47
+     - 1.58 / 0.89
+     - 9.80
+   * - ff_rhigh_clow_3v6_cold
+     - ff, 3.6 V, 1.98 V, -40 C, R high, C low
+     - 19.72, 50.2, 1.96 (M3), 1.77
+     - 1.98 / 1.01
+     - 9.77
+   * - ff_rhigh_clow_3v6_hot
+     - ff, 3.6 V, 1.98 V, 85 C, R high, C low
+     - 18.53, 42.8, 1.91 (M1), 1.81
+     - 1.92 / 1.04
+     - 9.91
+
+At the band edges, ff_cold gives 1.90 V (M3) at 2.2 GHz and 2.02 V (M3) at
+2.7 GHz against the plan's 2.0 V, ss_cold 1.92 and 1.99 V (M4), and ss_hot
+15.91 and 15.29 dBm (``signoff sim signoff/napstak.toml pa --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot``, whose corner list also runs the band
+edges). The specification holds the band edges at tt only, where they are met;
+the 2.02 V is listed in the pending list.
+
+Load mismatch
+-------------
+
+``make mismatch`` runs the macro at tt into a 2:1 load at four phases
+(build/mismatch), after calibration, at 6 dBm available. The load is made at
+2.45 GHz by a resistor, a 2 nH inductor and a series capacitor, so its
+harmonic impedances are those of that series circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Load at 2.45 GHz (ohm)
+     - pout (dBm)
+     - DE (%)
+     - Vds M1 / M2 / M3 / M4 (V)
+     - Worst Vgd (V)
+   * - 0
+     - 100
+     - 17.01
+     - 34.7
+     - 1.74 / 1.91 / 1.79 / 1.82
+     - 1.53
+   * - 90
+     - 40 + j30
+     - 16.43
+     - 38.1
+     - 1.69 / 1.63 / 1.78 / 1.93
+     - 1.58
+   * - 180
+     - 25
+     - 17.79
+     - 39.8
+     - 1.51 / 1.43 / 1.55 / 1.71
+     - 1.55
+   * - 270
+     - 40 - j30
+     - 18.27
+     - 38.8
+     - 1.61 / 1.60 / 1.43 / 1.47
+     - 1.49
+
+Where the review found 2.08 V on M4 at 40 + j30 ohm for release 0.3, the worst
+device now stays at or under 1.93 V at every phase. No row holds it yet; protection comes after
+power control.
