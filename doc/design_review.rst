@@ -1224,10 +1224,10 @@ stack and replica extracted and the other blocks as schematics.
      - medium
      - Board match of two L-C sections with a 383 ohm shunt at the gate and
        a trap at 4.9 GHz.
-     - ``kfactor``: S11 at most -13.2 dB from 2.2 to 2.7 GHz and K at least
-       1.50 at the five locked corners (run on the release 0.3 stack with
-       the new match, build/match/k3); the sign-off run's figures are in the
-       README.
+     - ``kfactor`` in the sign-off run: S11 at most -13.7 dB from 2.2 to
+       2.7 GHz (-14.9 dB at tt) and K at least 1.68 from 0.1 to 10 GHz at the
+       five locked corners, so the stretch row on K is now met. The match was
+       designed on the release 0.3 stack (-13.2 dB and K 1.50 there).
    * - R27
      - The model clips gain, not output; pushing from a step; the IMD3 margin
        is the grid's spacing.
@@ -1280,6 +1280,42 @@ stack and replica extracted and the other blocks as schematics.
      - The new long runs are make targets (``make crossings``,
        ``make mismatch``).
      - CI wall time in the README.
+
+Electromigration of the bars
+----------------------------
+
+The out and vss bars were checked against the kit's rule at 90 C (metal3 and
+metal4 6.8 mA/um DC and 14.9 mA/um RMS, metal5 10.17 and 22.34 mA/um; via3
+0.48 mA and via4 2.49 mA a cut), taking the whole current along a bar to one
+tap, so the level above may tap it anywhere, and treating the 150 mA peak as
+RMS. The redraw with the chains kept both bars' heights.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - DC capacity
+     - RMS capacity
+     - Load at 50 mA DC, 150 mA
+   * - vss bar, 6 um of metal3, metal4 and metal5
+     - 142.6 mA
+     - 312.8 mA
+     - 35 %, 48 %
+   * - vss bar where metal4 is cut for source_sense
+     - 101.8 mA
+     - 223.4 mA
+     - 49 %, 67 %
+   * - out bar, 4 um of metal3, metal4 and metal5
+     - 95.1 mA
+     - 208.6 mA
+     - 53 %, 72 %
+   * - drain plates over the gate rails, metal4 at least 108 um wide
+     - 737 mA
+     - 1,615 mA
+     - under 10 %
+
+The old 4 um vss bar would have carried 101 % of the RMS limit at the Kelvin
+cut, so it was widened to 6 um.
 
 Waveforms behind the figures
 ----------------------------

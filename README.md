@@ -127,7 +127,21 @@ prints the table (layout/node_caps.py). signoff refuses the kit's deep n-well di
 netlist, so layout/junctions.py sets each junction's capacitance to the kit's diode at its bias
 instead, with the drawn area and perimeter; the pending list keeps a 'tool:' row for it.
 
-CPU_TIME_PLACEHOLDER
+CPU time of one ngspice run at tt on one thread, as `/usr/bin/time` gave it for the decks of the
+release 0.4 sign-off run, rerun alone while four other runs shared the machine, and for the
+model as its own bench prints it (cpu_s, the three ngspice runs it makes side by side, in the
+sign-off run behind the datasheet, four jobs at a time):
+
+| Bench | CPU time | Plan |
+|---|---|---|
+| model, drawn core (ramp, code sweep and the macro's pa run) | 672 s | 600 s |
+| pa, drawn core | 145 s | 120 s |
+| cal | 11 s | 20 s |
+| ripple | 185 s | 240 s |
+| kfactor | 35 s | 30 s |
+
+The drawn core with its capacitor chains and 1600 um M3 and M4 costs pa about 1.7 times the
+87 s of release 0.3, and the model bench runs over its plan.
 
 ## Use
 
