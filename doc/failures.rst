@@ -347,3 +347,17 @@ on g3 and g4 and the chain taps 0.42 vpa under their gates, and once more on
 the drawn chains' own extraction, which gave 2.03 V on M4 at ss_cold
 (``signoff sim signoff/napstak.toml pa``) until the g4 chain lost another
 15 % and the g2 and g3 chains gained 15 and 10 %.
+
+A DC block that slowed the calibration
+--------------------------------------
+The first board match put a 100 pF DC block at the rf_in pin, behind which a
+383 ohm shunt goes to ground. During calibration that block hangs on vb1
+through the 2.6 kohm gate feed, a time constant of about 260 ns against the
+500 ns low phase, so a 16-LSB trial step was still 1.25 to 2.6 LSB short at
+the latch edge (``cal_settle`` at eight crossings of ``make crossings``;
+release 0.3 had 0.03 to 0.14 LSB). The searches still ended on the static
+code there, but the margin was gone. A 33 pF block still left 0.36 LSB at tt.
+The block is now 20 pF, as before the new match, and the second section's
+inductor 2.2 nH instead of 2.1 nH takes up the block's added reactance
+(``cal_settle`` at ss_hot 0.016 LSB; ``kfactor`` S11 at most -13.0 dB from
+2.2 to 2.7 GHz at the five locked corners, design runs in build/cb).
