@@ -1513,6 +1513,16 @@ because the chains' taps scale with vpa.
      - 1.92 / 1.04
      - 9.91
 
+The block benches ran at the same 31 cases (build/crossings_blocks).
+``pa_stack_rf`` gives 16.25 to 19.82 dBm with the worst Vds 1.97 V
+(ff_rhigh_cold) and the worst Vgd 1.87 V, the stack's output capacitance at
+7.35 GHz lies between 0.78 and 0.83 pF (``pa_stack_cout``, 30 of the 31 cases
+printed), and the sense pair stays at 0.52 % (``sense_pair``). ``cal_settle``
+ran at 11 cases before it was stopped, and showed the board's 100 pF DC block
+holding vb1 back by 1.25 to 2.6 LSB at the latch edge (Design failures, "A DC
+block that slowed the calibration"), with every search still ending on the
+static code. ``cal_final_code`` did not run. Both stand in the pending list.
+
 At the band edges, ff_cold gives 1.90 V (M3) at 2.2 GHz and 2.02 V (M3) at
 2.7 GHz against the plan's 2.0 V, ss_cold 1.92 and 1.99 V (M4), and ss_hot
 15.91 and 15.29 dBm (``signoff sim signoff/napstak.toml pa --corner

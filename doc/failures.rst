@@ -350,14 +350,18 @@ the drawn chains' own extraction, which gave 2.03 V on M4 at ss_cold
 
 A DC block that slowed the calibration
 --------------------------------------
-The first board match put a 100 pF DC block at the rf_in pin, behind which a
+The board match puts a 100 pF DC block at the rf_in pin, behind which a
 383 ohm shunt goes to ground. During calibration that block hangs on vb1
 through the 2.6 kohm gate feed, a time constant of about 260 ns against the
-500 ns low phase, so a 16-LSB trial step was still 1.25 to 2.6 LSB short at
-the latch edge (``cal_settle`` at eight crossings of ``make crossings``;
-release 0.3 had 0.03 to 0.14 LSB). The searches still ended on the static
-code there, but the margin was gone. A 33 pF block still left 0.36 LSB at tt.
-The block is now 20 pF, as before the new match, and the second section's
-inductor 2.2 nH instead of 2.1 nH takes up the block's added reactance
-(``cal_settle`` at ss_hot 0.016 LSB; ``kfactor`` S11 at most -13.0 dB from
-2.2 to 2.7 GHz at the five locked corners, design runs in build/cb).
+500 ns low phase, so a 16-LSB trial step is still 1.25 to 2.6 LSB short at
+the latch edge (``cal_settle`` at eleven crossings of ``make crossings``;
+release 0.3 had 0.03 to 0.14 LSB). The searches still end on the static code
+there and every calibration row is met, but the margin is gone. A 20 pF block
+with the second section's inductor at 2.2 nH brings the settling back to 0.016
+to 0.089 LSB at the locked corners with S11 at most -13.0 dB (design runs in
+build/cb/d), but it lowers the gate drive at ss_hot and the output row failed
+there in CI at 15.99 dBm (``signoff run signoff/napstak.toml`` in a fresh clone
+of commit 9a51fb6). A 33 pF block left 0.36 LSB at tt. The release keeps the
+100 pF block and lists the settling in the pending list; the cure is a match
+that keeps the drive with a smaller block, or a vb1 decoupled from the gate
+feed.

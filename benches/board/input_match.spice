@@ -7,8 +7,8 @@ RIN1 a b 1.54 $ Q = 15 at 2.45 GHz
 
 * SECOND SECTION
 CSH2 b 0 10p
-LIN2 b c 2.2n $ takes up the gate capacitance and the DC block
-RIN2 c d 2.26 $ Q = 15 at 2.45 GHz
+LIN2 b c 2.1n
+RIN2 c d 2.16 $ Q = 15 at 2.45 GHz
 
 * GATE LOAD
 * RSH in parallel with the gate's own loss under drive (about 380 ohm) sets g1 at 0.85 to 0.89 V
@@ -23,6 +23,6 @@ LTR d e 2n
 RTR e f 2.05 $ Q = 15 at 2.45 GHz
 CTR f 0 0.5p
 
-CB d g1side 20p $ DC block at the rf_in pin, small enough that vb1 settles within the search's 500 ns low phase through the gate feed
+CB d g1side 100p $ DC block at the rf_in pin, so RSH and the trap draw no bias current
 
 .ends
