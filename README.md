@@ -141,7 +141,12 @@ sign-off run behind the datasheet, four jobs at a time):
 | kfactor | 35 s | 30 s |
 
 The drawn core with its capacitor chains and 1600 um M3 and M4 costs pa about 1.7 times the
-87 s of release 0.3, and the model bench runs over its plan.
+87 s of release 0.3. In CI, with the machine to itself, the model bench took 557.5 s.
+
+`.ci/run` took 22 minutes 13 s of wall time (73.7 CPU-minutes) on 8 cores in a fresh clone of the
+release 0.4 sources with an empty HOME, and ended in SIGNOFF PASS for all three configurations.
+Its run of the macro rebuilt the layouts and gave the figures above within 0.001 dB and 1 mV
+(error_db 0.0437 dB).
 
 ## Use
 
