@@ -1,11 +1,12 @@
 .subckt pa_stack out in vb1 vb2 vb3 vb4 vpa vss source_sense vc2 vc3 vc4
 
 * STACK
-* Junction areas and perimeters are the drawn totals over all fingers.
-XM1 n1 g1 s1 pw1 sky130_fd_pr__nfet_01v8 w=800 nf=200 l=0.25 ad=116.6 as=116.6 pd=862.3 ps=862.3 $ common source, 4 um fingers kept for the 1:50 replica
-XM2 n2 g2 n1 pw2 sky130_fd_pr__nfet_01v8 w=1600 nf=400 l=0.15 ad=264.8 as=264.8 pd=1737.7 ps=1737.7 $ carries the knee current at ss_hot with M1 still saturated
-XM3 n3 g3 n2 pw3 sky130_fd_pr__nfet_01v8 w=1600 nf=400 l=0.15 ad=264.8 as=264.8 pd=1737.7 ps=1737.7 $ 1600 um, more current at the ss_hot knee for the same gate drive
-XM4 d4 g4 n3 pw4 sky130_fd_pr__nfet_01v8 w=1600 nf=400 l=0.15 ad=264.8 as=264.8 pd=1737.7 ps=1737.7 $ as M3
+* Junction areas and perimeters are the drawn totals over all fingers; sa, sb
+* and sd are the drawn row's end strips and spacing, for the kit's stress model.
+XM1 n1 g1 s1 pw1 sky130_fd_pr__nfet_01v8 w=800 nf=200 l=0.25 ad=116.6 as=116.6 pd=862.3 ps=862.3 sa=0.29 sb=0.29 sd=0.29 $ common source, 4 um fingers kept for the 1:50 replica
+XM2 n2 g2 n1 pw2 sky130_fd_pr__nfet_01v8 w=1600 nf=400 l=0.15 ad=264.8 as=264.8 pd=1737.7 ps=1737.7 sa=0.31 sb=0.31 sd=0.33 $ carries the knee current at ss_hot with M1 still saturated
+XM3 n3 g3 n2 pw3 sky130_fd_pr__nfet_01v8 w=1600 nf=400 l=0.15 ad=264.8 as=264.8 pd=1737.7 ps=1737.7 sa=0.31 sb=0.31 sd=0.33 $ 1600 um, more current at the ss_hot knee for the same gate drive
+XM4 d4 g4 n3 pw4 sky130_fd_pr__nfet_01v8 w=1600 nf=400 l=0.15 ad=264.8 as=264.8 pd=1737.7 ps=1737.7 sa=0.31 sb=0.31 sd=0.33 $ as M3
 
 * SOURCE STRAP
 * M1's current returns to vss through its strap. source_sense taps the strap at

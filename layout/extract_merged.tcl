@@ -1,16 +1,19 @@
-file mkdir build/pa_stack_extract
-cd build/pa_stack_extract
-gds read ../layout/pa_stack.gds
-load pa_stack
+# CELL in the environment names the drawn cell (make sets it)
+set cell $env(CELL)
+set schematic [file normalize cells/$cell.spice]
+file mkdir build/${cell}_extract
+cd build/${cell}_extract
+gds read ../layout/$cell.gds
+load $cell
 select top cell
 expand
 
 # FLAT BEFORE MERGING
 # Extracted in its hierarchy, each device cell's p-well lands on the substrate
-# net, so about 0.8 pF sits on wrong nodes while the total still agrees.
-# A flat copy keeps every p-well, deep n-well and the substrate apart.
-flatten pa_stack_flat
-load pa_stack_flat
+# net, so about 0.8 pF of the stack sits on wrong nodes while the total still
+# agrees. A flat copy keeps every p-well, deep n-well and the substrate apart.
+flatten ${cell}_flat
+load ${cell}_flat
 select top cell
 
 # Every label becomes a port, so the nets keep their names
@@ -23,13 +26,25 @@ extract all
 
 # NETLIST
 # Parallel fingers merge into one instance per fet (m = nf), which keeps the
-# pa bench near the schematic's CPU time; Magic's own netlist has about 2,600 fets.
+# pa bench near the schematic's CPU time; Magic's own netlist of the stack has
+# about 2,600 fets.
 ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice merge aggressive
-ext2spice -o pa_stack_magic.spice
+ext2spice -o ${cell}_magic.spice
+
+# SCHEMATIC PORTS
+set problems {}
+set file [open $schematic]
+set text [regsub -all {\n\+} [read $file] " "]
+close $file
+if {![regexp -line -nocase "^\\.subckt $cell\\s+(.*)\$" $text -> ports]} {
+    set ports {}
+    lappend problems "$schematic has no .subckt $cell"
+}
+set ports [string trim $ports]
 
 # FINGERS AS ONE DEVICE
 # ext2spice gives a merged fet as one finger with M = nf, and the kit draws a
@@ -41,8 +56,8 @@ proc number {text} {
     return $text
 }
 
-set file [open pa_stack_magic.spice]
-set lines [split [read $file] \n]
+set file [open ${cell}_magic.spice]
+set lines [split [regsub -all {\n\+} [read $file] " "] \n]
 close $file
 set pattern {^(X\S+ (\S+) \S+ (\S+) \S+ sky130_fd_pr__nfet_01v8) ad=(\S+) pd=(\S+) as=(\S+) ps=(\S+) w=(\S+) l=(\S+) M=(\d+)$}
 
@@ -62,9 +77,16 @@ foreach line $lines {
     }
 }
 
-set file [open pa_stack_magic.spice w]
+# The header takes the schematic's ports in its order; every other labelled
+# net stays inside under its own name.
+set file [open ${cell}_magic.spice w]
 foreach line $lines {
-    regsub {^\.subckt pa_stack_flat } $line {.subckt pa_stack } line
+    if {[regexp "^\\.subckt ${cell}_flat (.*)\$" $line -> found]} {
+        foreach port $ports {
+            if {$port ni $found} {lappend problems "no labelled net for the port $port"}
+        }
+        set line ".subckt $cell $ports"
+    }
     if {[regexp $pattern $line -> head drain source ad pd as ps w l count]} {
         if {$drain eq $source} {
             set share [expr {double($count) / $fingers($drain) / 2}]
@@ -79,16 +101,17 @@ foreach line $lines {
         }
     }
     if {[regexp {sky130_fd_pr__nfet_01v8 .* M=} $line]} {
-        set missed $line
+        lappend problems "merged fet left as one finger: $line"
     }
     puts $file $line
 }
 close $file
 
 # A merged fet that the pattern missed would keep a single finger's mismatch,
-# so the netlist is removed and the make rule fails on it.
-if {[info exists missed]} {
-    puts stderr "extract_pa_stack: merged fet left as one finger: $missed"
-    file delete pa_stack_magic.spice
+# and a missing port would leave a bench pin open, so the netlist is removed
+# and the make rule fails on it.
+if {[llength $problems]} {
+    foreach problem $problems {puts stderr "extract_merged: $cell: $problem"}
+    file delete ${cell}_magic.spice
 }
 quit -noprompt
