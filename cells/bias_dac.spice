@@ -1,4 +1,4 @@
-.subckt bias_dac vcore vss ibias d0 d1 d2 d3 d4 d5 half vb1
+.subckt bias_dac vcore vss ibias d0 d1 d2 d3 d4 d5 half quarter isolate vb1 feed
 
 * MIRROR
 * Junction areas and perimeters are first estimates, 0.29 w and 2 (w + 0.58 nf).
@@ -20,6 +20,10 @@ XId5n d5_n d5 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=2
 XId5p d5_n d5 vcore vcore sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.76 ps=3.76   $ twice the nfet
 XIhalfn half_n half vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=2.46 ps=2.46   $ minimum logic inverter
 XIhalfp half_n half vcore vcore sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.76 ps=3.76   $ twice the nfet
+XIquartern quarter_n quarter vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=2.46 ps=2.46   $ minimum logic inverter
+XIquarterp quarter_n quarter vcore vcore sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.76 ps=3.76   $ twice the nfet
+XIisolaten isolate_n isolate vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=2.46 ps=2.46   $ minimum logic inverter
+XIisolatep isolate_n isolate vcore vcore sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.76 ps=3.76   $ twice the nfet
 
 * BINARY CELLS
 * Each cell steers its current to vb1 or to vss, so the sources never turn off and the mirror gate is not kicked by a code change.
@@ -49,6 +53,14 @@ XSH2 th ibias th1 vcore sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=9.16 
 XONH vb1 half_n th vcore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 XOFFH vss half th vcore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 
+* QUARTER CELL
+XSQ1 tq1 ibias vcore vcore sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ four units in series for a quarter of the current
+XSQ2 tq2 ibias tq1 vcore sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XSQ3 tq3 ibias tq2 vcore sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XSQ4 tq ibias tq3 vcore sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XONQ vb1 quarter_n tq vcore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+XOFFQ vss quarter tq vcore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+
 * OFFSET CELL
 XSO to ibias vcore vcore sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=4 mult=4   $ sets code 0 at 4 units
 XONO vb1 vss to vcore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 m=4 mult=4   $ always on, matches the switch drop
@@ -57,4 +69,14 @@ XONO vb1 vss to vcore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16
 XRL vb1 dgate vss sky130_fd_pr__res_high_po w=2 l=5.6   $ level shift above the diode
 XMD dgate dgate vss vss sky130_fd_pr__nfet_01v8 w=32 nf=8 l=0.25 ad=9.28 as=9.28 pd=73.3 ps=73.3   $ M1's finger and L at a quarter of its density
 C_vb1 vb1 vss 100f   $ wire estimate
+
+* FEED SWITCH
+* Opened during the searches, so each trial settles on vb1 alone and not into
+* the board's DC block behind the stack's gate feed; it carries no DC current.
+* Low-threshold devices, because at ss, -40 C and a 1.62 V core rail vb1 sits
+* near 0.86 V, where a standard pair turns almost off (42 kohm) and g1 would
+* take tens of us to follow vb1 after done.
+XFN vb1 isolate_n feed vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ a few hundred ohm at ss_cold, small against the 2.6 kohm feed
+XFP vb1 isolate feed vcore sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ the low-threshold pfet's least L
+C_feed feed vss 20f   $ wire estimate
 .ends
