@@ -20,8 +20,8 @@ export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
-export DIE_AREA = 0 0 60 60
-export CORE_AREA = 5 5 55 55
+export DIE_AREA = 0 0 90 90
+export CORE_AREA = 5 5 85 85
 
 # ROUTING
 export OR_SEED = 7

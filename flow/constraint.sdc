@@ -1,8 +1,8 @@
 current_design sar_cal
 
 # CLOCK
-# The registers switch on the falling edge, at 500 ns.
-create_clock -name clk -period 1000 -waveform {0 500} [get_ports clk]
+# 4 MHz. The registers switch on the falling edge, at 125 ns.
+create_clock -name clk -period 250 -waveform {0 125} [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
@@ -19,16 +19,17 @@ set_load 0.01 [all_outputs]
 # The StrongARM fires on the rising edge and comp is read at the next fall.
 # comp is given half of the high phase, which covers a slow decision on a
 # near tie, and it never moves before the rising edge.
-set_input_delay -clock clk -max 250 [get_ports comp]
+set_input_delay -clock clk -max 62.5 [get_ports comp]
 set_input_delay -clock clk -min 0 [get_ports comp]
 
-# The bench releases rst_n mid-way through a high phase, 250 ns after the
+# The bench releases rst_n mid-way through a high phase, 62.5 ns after the
 # rise, so recovery and removal are timed against the falls either side.
-set_input_delay -clock clk 250 [get_ports rst_n]
+set_input_delay -clock clk 62.5 [get_ports rst_n]
 
 # OUTPUTS
-# code and half set the bias DAC, which must settle in the low phase before
-# the latch fires at the next rise, so the DAC is given 400 ns of the 500 ns.
-# done gets the same budget.
-set_output_delay -clock clk -max 400 [all_outputs]
+# code, half and quarter set the bias DAC, and select, swap and isolate set
+# the replica copy and the latch inputs, all of which must settle in the low
+# phase before the latch fires at the next rise, so they are given 100 ns of
+# the 125 ns. done gets the same budget.
+set_output_delay -clock clk -max 100 [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]

@@ -1,20 +1,24 @@
 // Single-vector shell of sar_cal for ngspice's d_cosim.
 module sar_cal_cosim (
-  input  logic [2:0] pins_in,    // clk rst_n comp
-  output logic [7:0] pins_out    // code[5:0] half done
+  input  logic [2:0]  pins_in,    // clk rst_n comp
+  output logic [16:0] pins_out    // code[5:0] half quarter select[5:0] swap isolate done
 );
 
-  logic [7:0] core_out;
-  logic       reset_seen;
-  logic       clock_seen;
+  logic [16:0] core_out;
+  logic        reset_seen;
+  logic        clock_seen;
 
   sar_cal core (
-    .clk   (pins_in[2]),
-    .rst_n (pins_in[1]),
-    .comp  (pins_in[0]),
-    .code  (core_out[7:2]),
-    .half  (core_out[1]),
-    .done  (core_out[0])
+    .clk     (pins_in[2]),
+    .rst_n   (pins_in[1]),
+    .comp    (pins_in[0]),
+    .code    (core_out[16:11]),
+    .half    (core_out[10]),
+    .quarter (core_out[9]),
+    .select  (core_out[8:3]),
+    .swap    (core_out[2]),
+    .isolate (core_out[1]),
+    .done    (core_out[0])
   );
 
   // PIN PRIMING
@@ -26,6 +30,6 @@ module sar_cal_cosim (
   always_ff @(negedge pins_in[1]) reset_seen <= 1'b1;
   always_ff @(posedge pins_in[2]) if (reset_seen) clock_seen <= 1'b1;
 
-  assign pins_out = clock_seen ? core_out : (reset_seen ? 8'h00 : 8'hff);
+  assign pins_out = clock_seen ? core_out : (reset_seen ? 17'h00000 : 17'h1ffff);
 
 endmodule

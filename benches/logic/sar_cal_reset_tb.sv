@@ -3,43 +3,76 @@
 
 module sar_cal_reset_tb;
 
-  localparam int Period     = 1000;     // ns, 1 MHz
-  localparam int Lsb        = 20;       // model current units per LSB
-  localparam int Iref       = Lsb * 37 + 5;
-  localparam int RunCycles  = 16;
+  sar_cal_reset_run #(.ClockAfterRelease(1'b0)) clock_through_reset ();
+  sar_cal_reset_run #(.ClockAfterRelease(1'b1)) clock_after_release ();
 
-  logic       clk;
-  logic       rst_n;
-  logic       comp;
-  logic [5:0] code;
-  logic       half;
-  logic       done;
-  logic       running;
+  int unknown_outputs;
+
+  initial begin
+    wait (clock_through_reset.finished && clock_after_release.finished);
+    unknown_outputs = clock_through_reset.unknown_outputs + clock_after_release.unknown_outputs;
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $display("sar_cal_reset_tb end");
+    $finish;
+  end
+
+endmodule
+
+module sar_cal_reset_run #(
+  parameter bit ClockAfterRelease = 1'b0
+);
+
+  localparam int Period    = 250;       // ns, 4 MHz
+  localparam int Lsb       = 20;        // model current units per LSB
+  localparam int Iref      = Lsb * 37 + 5;
+  localparam int RunCycles = 48;        // past done
+
+  logic        clk;
+  logic        rst_n;
+  logic        comp;
+  logic [5:0]  code;
+  logic        half;
+  logic        quarter;
+  logic [5:0]  select;
+  logic        swap;
+  logic        isolate;
+  logic        done;
+  logic [16:0] outputs;
+  logic        running  = 1'b0;
+  logic        finished = 1'b0;
 
   int unknown_outputs = 0;
   int check_points    = 0;
 
   sar_cal dut (
-    .clk   (clk),
-    .rst_n (rst_n),
-    .comp  (comp),
-    .code  (code),
-    .half  (half),
-    .done  (done)
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .comp    (comp),
+    .code    (code),
+    .half    (half),
+    .quarter (quarter),
+    .select  (select),
+    .swap    (swap),
+    .isolate (isolate),
+    .done    (done)
   );
 
+  assign outputs = {code, half, quarter, select, swap, isolate, done};
+
   // REPLICA AND LATCH
-  always @(posedge clk) if (running) comp <= Lsb * code + (half ? Lsb / 2 : 0) > Iref;
+  function automatic int replica_current();
+    return Lsb * code + (half ? Lsb / 2 : 0) + (quarter ? Lsb / 4 : 0);
+  endfunction
+
+  always @(posedge clk) if (running) comp <= swap ? replica_current() < Iref : replica_current() > Iref;
 
   // CHECKS
   function automatic void count_unknown(string where);
     int unknown;
     unknown = 0;
-    foreach (code[index]) if ($isunknown(code[index])) unknown++;
-    if ($isunknown(half)) unknown++;
-    if ($isunknown(done)) unknown++;
+    foreach (outputs[index]) if ($isunknown(outputs[index])) unknown++;
     check_points++;
-    if (unknown > 0) $display("unknown: %0d output bits at %s (code %b, half %b, done %b)", unknown, where, code, half, done);
+    if (unknown > 0) $display("unknown: %m: %0d output bits at %s (outputs %b)", unknown, where, outputs);
     unknown_outputs += unknown;
   endfunction
 
@@ -51,27 +84,34 @@ module sar_cal_reset_tb;
 
   // SEQUENCE
   // Every input stays unknown for the first two microseconds. Reset is asserted
-  // while the clock and latch are still unknown, and they start after it.
+  // while the clock and latch are still unknown, and they become known after
+  // it. With ClockAfterRelease the clock stays high until 2 us after the release.
   initial begin
-    running = 1'b0;
     #2000;
     rst_n = 1'b0;
     #1 count_unknown("reset assertion");
 
-    running = 1'b1;
-    clk     = 1'b1;
-    comp    = 1'b0;
+    clk  = 1'b1;
+    comp = 1'b0;
     #1 count_unknown("inputs known");
 
-    for (int cycle = 1; cycle <= 2; cycle++) begin
-      @(negedge clk);
-      #200 count_unknown($sformatf("reset cycle %0d, low phase", cycle));
-      @(posedge clk);
-      #300 count_unknown($sformatf("reset cycle %0d, high phase", cycle));
+    if (ClockAfterRelease) begin
+      #1000;
+      rst_n = 1'b1;
+      #1 count_unknown("reset release, clock stopped");
+      #2000 count_unknown("clock stopped after the release");
+      running = 1'b1;
+    end else begin
+      running = 1'b1;
+      for (int cycle = 1; cycle <= 2; cycle++) begin
+        @(negedge clk);
+        #200 count_unknown($sformatf("reset cycle %0d, low phase", cycle));
+        @(posedge clk);
+        #300 count_unknown($sformatf("reset cycle %0d, high phase", cycle));
+      end
+      rst_n = 1'b1;
+      #1 count_unknown("reset release");
     end
-
-    rst_n = 1'b1;
-    #1 count_unknown("reset release");
 
     for (int cycle = 1; cycle <= RunCycles; cycle++) begin
       @(negedge clk);
@@ -80,10 +120,9 @@ module sar_cal_reset_tb;
       #300 count_unknown($sformatf("cycle %0d, high phase", cycle));
     end
 
-    $display("check points: %0d, final code %0d, done %b", check_points, code, done);
-    $display("unknown_outputs = %0d", unknown_outputs);
-    $display("sar_cal_reset_tb end");
-    $finish;
+    $display("%m: check points: %0d, final code %0d, half %b, quarter %b, done %b",
+             check_points, code, half, quarter, done);
+    finished = 1'b1;
   end
 
 endmodule
