@@ -19,11 +19,12 @@ vport2 port2 0 dc 0 ac 1 portnum 2 z0 50
 
 .control
 set num_threads=1
-save v(vcore) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 5n 10u
+save v(vcore) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xtop.half)
++ v(xtop.quarter)
+tran 5n 14u
 
-meas tran core_v find v(vcore) at=10u
-meas tran done_v find v(done) at=10u
+meas tran core_v find v(vcore) at=14u
+meas tran done_v find v(done) at=14u
 if done_v lt core_v/2
   echo "calibration did not finish"
   quit
@@ -31,15 +32,21 @@ end
 let code = 0
 let weight = 32
 foreach index 5 4 3 2 1 0
-  meas tran level find v(code$index) at=10u
+  meas tran level find v(code$index) at=14u
   let high = level gt core_v/2
   let code = code + weight*high
   let drive = high*core_v
   alter vd$index = $&drive
   let weight = weight/2
 end
-let drive = core_v
-alter vhalf = $&drive
+foreach cell half quarter
+  meas tran level find v(xtop.$cell) at=14u
+  let high = level gt core_v/2
+  let code = code + weight*high
+  let drive = high*core_v
+  alter v$cell = $&drive
+  let weight = weight/2
+end
 set carried_code = "$&code"
 
 * STABILITY

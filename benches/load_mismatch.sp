@@ -1,6 +1,6 @@
 napstak into a 2:1 load mismatch at one phase, calibration then RF at fin
 
-.param fin=2.45e9 rf_amplitude=1.262 rf_start=9.2u phase=0
+.param fin=2.45e9 rf_amplitude=1.262 rf_start=16.2u phase=0
 
 * MISMATCHED LOAD
 * Reflection 1/3 at the given phase (degrees) against 50 ohm, made at fin by
@@ -45,11 +45,11 @@ set num_threads=1
 save v(load) i(vload) i(vchoke) v(vpa) v(fin_value) v(rf_start_value) v(done) v(vcore)
 + v(xtop.xanalog.xstack.g1) v(xtop.xanalog.xstack.g2) v(xtop.xanalog.xstack.g3) v(xtop.xanalog.xstack.g4)
 + v(xtop.xanalog.xstack.n1) v(xtop.xanalog.xstack.n2) v(xtop.xanalog.xstack.n3) v(xtop.xanalog.xstack.d4)
-tran 5n 9.45u
+tran 5n 16.45u
 
 meas tran f0 find v(fin_value) at=1u
 meas tran t_rf find v(rf_start_value) at=1u
-let t_end = 9.45e-6
+let t_end = 16.45e-6
 let t_mid = t_end - 20/f0
 
 * POWER INTO THE LOAD

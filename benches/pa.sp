@@ -1,6 +1,6 @@
 napstak calibration, then RF at fin
 
-.param fin=2.45e9 rf_amplitude=1.262 rf_start=9.2u
+.param fin=2.45e9 rf_amplitude=1.262 rf_start=16.2u
 .include $ROOT/benches/board/testbed.spice
 vvpa vpa 0 {vdd}
 vvcore vcore 0 {vcore}
@@ -23,20 +23,20 @@ iz 0 drain_z dc 0 ac 1
 .control
 set num_threads=1
 save v(load) i(vchoke) v(vpa) i(vvpa) v(vcore) i(vvcore) v(fin_value) v(rf_start_value) v(drain_z)
-+ v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xtop.half) v(xtop.quarter)
 + v(xtop.xanalog.xstack.g1) v(xtop.xanalog.xstack.g2) v(xtop.xanalog.xstack.g3) v(xtop.xanalog.xstack.g4)
 + v(xtop.xanalog.xstack.n1) v(xtop.xanalog.xstack.n2) v(xtop.xanalog.xstack.n3) v(xtop.xanalog.xstack.d4)
 + v(xtop.xanalog.xstack.pw1) v(xtop.xanalog.xstack.dnw1) v(xtop.xanalog.xstack.dnw2) v(xtop.xanalog.xstack.dnw3) v(xtop.xanalog.xstack.dnw4)
 + v(xtop.xanalog.xstack.c2_b) v(xtop.xanalog.xstack.c3_1) v(xtop.xanalog.xstack.c3_2) v(xtop.xanalog.xstack.c3_3) v(xtop.xanalog.xstack.c3_b)
 + v(xtop.xanalog.xstack.c4_1) v(xtop.xanalog.xstack.c4_2) v(xtop.xanalog.xstack.c4_3) v(xtop.xanalog.xstack.c4_4) v(xtop.xanalog.xstack.c4_5) v(xtop.xanalog.xstack.c4_b)
-tran 5n 9.45u
+tran 5n 16.45u
 
 * WINDOWS
 * The last 20 whole periods are reported. The settling figure compares them
 * with a window 100 ns earlier, so a drift as slow as the gate feeds shows.
 meas tran f0 find v(fin_value) at=1u
 meas tran t_rf find v(rf_start_value) at=1u
-let t_end = 9.45e-6
+let t_end = 16.45e-6
 let window = 20/f0
 let t_mid = t_end - window
 let t_early_end = t_end - 100e-9
@@ -149,7 +149,7 @@ meas tran core_v find v(vcore) at=$&t_rf
 meas tran done_v find v(done) at=$&t_rf
 let code = 0
 let weight = 32
-foreach bit code5 code4 code3 code2 code1 code0
+foreach bit code5 code4 code3 code2 code1 code0 xtop.half xtop.quarter
   meas tran level find v($bit) at=$&t_rf
   let code = code + weight*(level gt core_v/2)
   let weight = weight/2

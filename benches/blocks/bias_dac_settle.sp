@@ -13,6 +13,7 @@ vd3 d3s 0 0
 vd4 d4s 0 pwl(0 {vcore} 2u {vcore} 2.001u 0 8u 0 8.001u {vcore})
 vd5 d5s 0 pwl(0 0 2u 0 2.001u {vcore} 8u {vcore} 8.001u 0)
 vhalf halfs 0 0
+vquarter quarters 0 0
 rd0 d0s d0 1k
 rd1 d1s d1 1k
 rd2 d2s d2 1k
@@ -20,11 +21,12 @@ rd3 d3s d3 1k
 rd4 d4s d4 1k
 rd5 d5s d5 1k
 rhalf halfs half 1k
+rquarter quarters quarter 1k
 
-xdac vcore 0 ibias d0 d1 d2 d3 d4 d5 half vb1 bias_dac
+xdac vcore 0 ibias d0 d1 d2 d3 d4 d5 half quarter 0 vb1 feed bias_dac
 
 * MAIN GATE STAND-IN
-xrfeed vb1 g1 0 sky130_fd_pr__res_high_po w=1 l=15
+xrfeed feed g1 0 sky130_fd_pr__res_high_po w=1 l=15
 cg1 g1 0 3p
 xm1 dm1 g1 0 0 sky130_fd_pr__nfet_01v8 w=800 nf=200 l=0.25 ad=232 as=232 pd=1832 ps=1832
 vdm1 dm1 0 0.8

@@ -14,6 +14,7 @@ bd3 d3s 0 v = {vcore}*(floor(v(code)/8) - 2*floor(v(code)/16))
 bd4 d4s 0 v = {vcore}*(floor(v(code)/16) - 2*floor(v(code)/32))
 bd5 d5s 0 v = {vcore}*(floor(v(code)/32) - 2*floor(v(code)/64))
 vhalf halfs 0 0
+vquarter quarters 0 0
 rd0 d0s d0 1k
 rd1 d1s d1 1k
 rd2 d2s d2 1k
@@ -21,11 +22,12 @@ rd3 d3s d3 1k
 rd4 d4s d4 1k
 rd5 d5s d5 1k
 rhalf halfs half 1k
+rquarter quarters quarter 1k
 
-xdac vcore 0 ibias d0 d1 d2 d3 d4 d5 half vb1 bias_dac
+xdac vcore 0 ibias d0 d1 d2 d3 d4 d5 half quarter 0 vb1 feed bias_dac
 
 * MAIN GATE STAND-IN
-xrfeed vb1 g1 0 sky130_fd_pr__res_high_po w=1 l=15
+xrfeed feed g1 0 sky130_fd_pr__res_high_po w=1 l=15
 cg1 g1 0 3p
 xm1 dm1 g1 0 0 sky130_fd_pr__nfet_01v8 w=800 nf=200 l=0.25 ad=232 as=232 pd=1832 ps=1832
 vdm1 dm1 0 0.8
@@ -76,5 +78,24 @@ echo "icore_code32_ua = $&ua32"
 * The step from code 31 to 32 against the mean step, in LSB
 let carry_dnl_lsb = (im_c32 - im_c31)/((im_c63 - im_c0)/63) - 1
 echo "carry_dnl_lsb = $&carry_dnl_lsb"
+
+* HALF AND QUARTER CELLS
+* Each cell's step at code 32, in LSB of the mean step
+meas dc core_v find v(vcore) at=32.5
+let lsb_a = (im_c63 - im_c0)/63
+set lsb_level = "$&lsb_a"
+set base_level = "$&im_c32"
+alter vcode dc = 32.5
+alter vhalf dc = $&core_v
+op
+let half_lsb = (-i(vdm1) - $base_level)/$lsb_level
+set carried_half = "$&half_lsb"
+destroy
+alter vhalf dc = 0
+alter vquarter dc = $&core_v
+op
+let quarter_lsb = (-i(vdm1) - $base_level)/$lsb_level
+echo "half_cell_lsb = $carried_half"
+echo "quarter_cell_lsb = $&quarter_lsb"
 .endc
 .end

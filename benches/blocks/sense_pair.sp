@@ -4,7 +4,7 @@ replica sense and reference resistor matching
 * bench, so the two drops differ only by the resistors.
 vcore vcore 0 {vcore}
 vpa vpa 0 {vdd}
-xrep vcore vpa 0 0 0 iref sense ref 0 replica
+xrep vcore vpa 0 0 0 0 0 0 0 0 iref sense ref 0 replica
 isense sense 0 200u
 iiref iref 0 200u
 

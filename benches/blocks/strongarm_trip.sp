@@ -1,5 +1,6 @@
 strongarm trip point, decision time and kickback
-xdut vcore 0 clk ref sense comp strongarm
+xswap vcore 0 0 sense ref inp inn latch_swap
+xdut vcore 0 clk inp inn comp strongarm
 vcore vcore 0 {vcore}
 
 * CLOCK
@@ -17,7 +18,7 @@ iref ref 0 200u
 xrsense vcore sense 0 sky130_fd_pr__res_high_po_2p85 l=14  $ same as xrref
 xcsense sense 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ same as xcref
 cwsense sense 0 20f  $ wire estimate
-xreplica sense 0 0 0 sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.28 as=5.28 pd=34.64 ps=34.64  $ M2r as drawn, the replica drain load, held off
+xreplica sense 0 0 0 sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.28 as=5.28 pd=34.64 ps=34.64 m=6  $ the six M2r as drawn, the replica drain load, held off
 isense sense 0 200u
 
 * INPUT STAIRCASE

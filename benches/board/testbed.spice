@@ -27,4 +27,6 @@ vrfstart rf_start_value 0 {rf_start}
 .include $ROOT/cells/gate_bias.spice
 .include $ROOT/cells/bias_dac.spice
 .include $ROOT/cells/replica.spice
+.include $ROOT/cells/replica_select.spice
+.include $ROOT/cells/latch_swap.spice
 .include $ROOT/cells/strongarm.spice
