@@ -16,7 +16,7 @@ NETLISTS := $(EXTRACTED) $(REPLICA_EXTRACTED)
 CROSSINGS_TOGETHER := ff_low_supply_cold,ff_low_supply_hot,tt_low_supply_cold,tt_low_supply_hot,ss_rlow_cold,ss_rlow_hot,ff_rhigh_cold,ff_rhigh_hot,tt_rhigh_cold,tt_rhigh_hot,tt_rlow_cold,tt_rlow_hot,tt_high_supply_low_core,ff_hot_low_core,ss_cold_high_supply
 CROSSINGS_APART := ss_rhigh_clow_3v0_cold,ss_rhigh_clow_3v0_hot,ss_rhigh_clow_3v6_cold,ss_rhigh_clow_3v6_hot,ff_rlow_chigh_3v0_cold,ff_rlow_chigh_3v0_hot,ff_rlow_chigh_3v6_cold,ff_rlow_chigh_3v6_hot,ss_rlow_chigh_3v0_cold,ss_rlow_chigh_3v0_hot,ss_rlow_chigh_3v6_cold,ss_rlow_chigh_3v6_hot,ff_rhigh_clow_3v0_cold,ff_rhigh_clow_3v0_hot,ff_rhigh_clow_3v6_cold,ff_rhigh_clow_3v6_hot
 CROSSINGS := $(CROSSINGS_TOGETHER),$(CROSSINGS_APART)
-BLOCK_BENCHES := pa_stack_rf pa_stack_cout sense_pair cal_settle
+BLOCK_BENCHES := pa_stack_rf pa_stack_cout sense_pair cal_settle finger_stress
 # Benches on the core rail alone, which the pad supply's crossings leave
 # unchanged. signoff sim refuses one call over corners of several pad supplies
 # for a deck that has none, so each supply gets its own call.

@@ -113,16 +113,20 @@ def stress_plot(run_folder, images):
 
 def calibration_plot(run_folder, images):
     values = figures(run_folder, "cal", "tt")
-    codes = [need(values, f"trace{edge}_code", "cal at tt") for edge in range(1, 8)]
-    edges = np.arange(3, 10)
+    codes = [need(values, f"trace{edge}_code", "cal at tt") for edge in range(1, 38)]
+    edges = 4.125 + 0.25 * np.arange(37)
+    final = need(values, "code_lsb", "cal at tt")
 
     fig, axis = plt.subplots(**FIGURE)
-    axis.step(edges, codes, where="post", color="tab:blue")
-    axis.plot(edges, codes, "o", color="tab:blue")
+    axis.step(edges, codes, where="post", color="tab:blue", label="code during the searches")
+    axis.plot(edges, codes, "o", color="tab:blue", markersize=3)
+    axis.axhline(final, color="tab:orange", linestyle="--", linewidth=0.8,
+                 label="applied, with the half and quarter cells")
     axis.set_xlabel("Falling clock edge (us)")
-    axis.set_ylabel("DAC code")
+    axis.set_ylabel("DAC code (LSB)")
     axis.set_ylim(0, 63)
-    axis.set_title(f"Search at tt: code {codes[-1]:.0f}, "
+    axis.legend(fontsize=7, loc="upper right")
+    axis.set_title(f"Six searches at tt: {final:.2f} LSB applied, "
                    f"{need(values, 'iq_ma', 'cal at tt'):.2f} mA after calibration", fontsize=9)
     fig.tight_layout()
     fig.savefig(Path(images, "calibration_trace.png"))

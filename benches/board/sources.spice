@@ -11,9 +11,12 @@ rgen gen out 50
 * Clock and reset through 50 ohm with 200 ps edges
 * 4 MHz, rising at 0.5 us. rst_n starts high and falls at 50 ns, because the
 * co-simulated logic acts on a reset edge and sees none at time zero. It is
-* released mid-way through a high phase, away from any clock edge.
-.subckt control clk rst_n reset_rise=2.5625u
-vclk clk_gen 0 pulse(0 {vcore} 0.5u 200p 200p {125n-200p} 250n)
+* released mid-way through the high phase that starts at 0.5 us + 8 periods,
+* away from any clock edge. A design run may set another clock_period.
+.param clock_period=250n
+.param reset_rise={0.5u + 8.25*clock_period}
+.subckt control clk rst_n
+vclk clk_gen 0 pulse(0 {vcore} 0.5u 200p 200p {clock_period/2-200p} {clock_period})
 rclk clk_gen clk 50
 vrst rst_gen 0 pwl(0 {vcore} 50n {vcore} 50.2n 0 {reset_rise} 0 {reset_rise+200p} {vcore})
 rrst rst_gen rst_n 50
