@@ -78,14 +78,17 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
     modelled, _ = model.output(DRIVE_DBM, vpa, IQ_MA)
-    iq_macro = points["iq_ma"][int(macro["code"])]
+    # The sweep holds each code with the half cell on; the macro's setting
+    # may also carry the quarter cell, so its current is interpolated.
+    sweep_codes = np.arange(len(points["iq_ma"])) + 0.5
+    iq_macro = float(np.interp(macro["code"], sweep_codes, points["iq_ma"]))
 
     parameters = {name: np.asarray(value).tolist() for name, value in vars(model).items()}
     Path(folder, "model.json").write_text(json.dumps({"parameters": parameters, "points": points}, indent=1))
 
     print(f"pout_model_dbm = {float(modelled):.4f}")
     print(f"pout_macro_dbm = {macro['pout_dbm']:.4f}")
-    print(f"macro_code = {macro['code']:.0f}")
+    print(f"macro_code_lsb = {macro['code']:.2f}")
     print(f"iq_macro_code_ma = {iq_macro:.4f}")
     print(f"iq_fixed_code_ma = {model.iq_ref:.4f}")
     print(f"ramp_lag_db = {model.settle_gain_db:.4f}")
