@@ -10,11 +10,12 @@ the DC, so the drain swing divides between the four devices in the same way
 at either capacitor corner and none of them sees more than 2.0 V. The board's output network loads the stack as
 continuous class-F, with the second harmonic reactive and the third open.
 
-At start-up the macro calibrates its own quiescent current. A 1:50 replica of
-the two lower devices, a StrongARM latch and a 6-bit successive-approximation
-search set the bottom-gate bias through a current DAC, so the stack idles at
-10 mA at any corner. The calibration takes seven cycles of the 1 MHz clock and
-then holds its code until the next reset.
+At start-up the macro calibrates its own quiescent current. Six 1:50 replicas
+of the two lower devices, a StrongARM latch and a 6-bit successive-approximation
+search, run once on each replica, set the bottom-gate bias through a current
+DAC to the mean of the six codes, so the stack idles at 10 mA at any corner.
+The calibration takes 43 cycles of the 4 MHz clock after the reset is released
+and then holds its setting until the next reset.
 
 Ports
 -----
@@ -99,7 +100,7 @@ Operating conditions
      - dBm
    * - Calibration clock
      -
-     - 1
+     - 4
      -
      - MHz
    * - Reference current iref
@@ -116,18 +117,22 @@ Operating conditions
 The input match and the output network are board parts, modelled as lumped
 networks with inductor Q of 15 and 30 (benches/board). The input match holds a
 383 ohm shunt at the gate side of its DC block and a trap at 4.9 GHz, which
-give S11 of -13.7 dB or better from 2.2 to 2.7 GHz at every corner. The macro
-must see no RF while it calibrates.
+give S11 of -13.7 dB or better from 2.2 to 2.7 GHz at every corner (release
+0.4). The macro must see no RF while it calibrates, and the RF may start 3 us
+after done rises, when the bottom gate has followed the final setting into
+the match's DC block.
 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one whole sign-off run of the release 0.4
-sources (``signoff run signoff/napstak.toml``, 2026-12-21), with pa_stack and
-replica extracted from their layouts (capacitance only, the deep n-well
-junctions at the kit's diode capacitance at their bias) and the bias DAC, gate
-bias divider and latch as schematics. The plots are drawn from the same run by
-``make datasheet``. RF figures are at 6 dBm available and 2.45 GHz.
+Every figure below comes from one whole sign-off run of the release 0.5
+sources (``signoff run signoff/napstak.toml`` in CI's ``.ci/run`` on a fresh
+clone of commit 01c2b52, 2026-12-21), with pa_stack and the replica extracted
+from their layouts (capacitance only, the deep n-well junctions at the kit's
+diode capacitance at their bias, sa, sb and sd from the drawn diffusion) and
+the bias DAC, gate bias divider, copy switches, latch swap and latch as
+schematics. The plots are drawn from the same run by ``make datasheet``. RF
+figures are at 6 dBm available and 2.45 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -142,93 +147,101 @@ bias divider and latch as schematics. The plots are drawn from the same run by
      - Limit
      - Unit
    * - Output power
-     - 17.98
-     - 19.36
-     - 16.05
-     - 19.73
-     - 18.51
+     - 18.08
+     - 19.44
+     - 16.21
+     - 19.80
+     - 18.59
      - >= 16
      - dBm
    * - Drain efficiency
-     - 43.7
-     - 48.4
-     - 37.2
-     - 50.2
-     - 42.7
+     - 44.4
+     - 49.1
+     - 38.0
+     - 50.7
+     - 43.3
      - >= 30
      - %
    * - Peak Vds, worst device
-     - 1.72 (M4)
-     - 1.95 (M4)
+     - 1.71 (M4)
+     - 1.94 (M4)
      - 1.54 (M4)
-     - 1.96 (M3)
-     - 1.90 (M1)
+     - 1.97 (M3)
+     - 1.91 (M1)
      - <= 2.0
      - V
    * - Peak Vgd, worst device
-     - 1.55
-     - 1.70
-     - 1.51
-     - 1.76
-     - 1.81
+     - 1.58
+     - 1.73
+     - 1.50
+     - 1.78
+     - 1.83
      - <= 2.0
      - V
    * - Peak gate-to-bulk voltage of a gate capacitor
      - 1.76
      - 1.94
-     - 1.55
-     - 1.98
+     - 1.56
+     - 1.99
      - 1.92
      - <= 2.0
      - V
    * - Supply power, vpa and vcore
-     - 144.7
-     - 179.4
-     - 109.4
-     - 188.3
-     - 167.3
+     - 145.6
+     - 179.7
+     - 110.7
+     - 189.2
+     - 167.8
      - <= 240 at tt
      - mW
    * - Quiescent current, calibrated
-     - 10.12
-     - 10.61
-     - 10.14
-     - 9.77
-     - 9.77
+     - 10.16
+     - 9.99
+     - 10.25
+     - 10.15
+     - 9.85
      - 9 to 11
      - mA
    * - Quiescent current at the reset code
-     - 10.06
-     - 12.93
-     - 7.55
-     - 14.14
-     - 8.54
+     - 11.01
+     - 13.55
+     - 8.24
+     - 15.47
+     - 9.37
      -
      - mA
-   * - Final code
-     - 31
-     - 27
-     - 38
-     - 24
-     - 34
+   * - Final setting, code with half and quarter cells
+     - 29.5
+     - 24.5
+     - 36.5
+     - 23.25
+     - 32.5
      -
-     -
+     - LSB
    * - Worst S11, 2.2 to 2.7 GHz
      - -14.9
-     - -14.6
+     - -14.7
      - -13.7
      - -14.1
-     - -14.9
+     - -14.8
      - <= -10
      - dB
    * - Least stability factor K, 0.1 to 10 GHz
-     - 2.99
-     - 1.68
-     - 3.04
-     - 2.55
-     - 4.45
+     - 2.97
+     - 1.84
+     - 2.96
+     - 2.43
+     - 4.39
      - > 1 (goal)
      -
+   * - Worst replica copy's current a finger against M1's
+     - 0.41
+     - 1.10
+     - 0.90
+     - 0.38
+     - 0.31
+     - <= 0.5 at tt and ff_hot
+     - %
 
 The corners are tt (3.3 V, 1.8 V, 27 C), ss_cold (3.6 V, 1.62 V, -40 C, high
 resistors and capacitors), ss_hot (3.0 V, 1.62 V, 85 C, low), ff_cold (3.6 V,
@@ -237,17 +250,20 @@ corner is paired with the capacitor corner that hurts it.
 
 At tt we also measured:
 
-- Output power 18.01 dBm at 2.2 GHz and 17.20 dBm at 2.7 GHz, with drain
-  efficiency 44.5 % and 37.6 % (limits 15 dBm and 25 %).
+- Output power 18.11 dBm at 2.2 GHz and 17.25 dBm at 2.7 GHz, with drain
+  efficiency 45.1 % and 37.8 % (limits 15 dBm and 25 %).
 - S11 of -15.0, -16.1 and -14.9 dB at 2.2, 2.45 and 2.7 GHz.
-- Spur from 20 mV of 40 MHz ripple on vpa: -53.6 dBc (limit -40 dBc).
-- Calibrated quiescent current over 20 mismatch samples: 9.45 to 10.49 mA.
-  Before calibration the same samples spread 2.16 % (sigma over mean).
+- Spur from 20 mV of 40 MHz ripple on vpa: -53.3 dBc (limit -40 dBc).
+- Calibrated quiescent current over 20 mismatch samples: 9.71 to 10.20 mA,
+  1.45 % sigma over mean. Before calibration the same samples spread 2.49 %.
+  Over 300 samples at tt (``make cal300``) the calibrated spread is 1.22 %
+  against 2.20 % before calibration, 9.71 to 10.41 mA, and over 100 samples at
+  ff_hot (``make cal100_ff_hot``) 1.22 %, 9.69 to 10.32 mA.
 - Every deep n-well junction stays at least 0.109 V reverse-biased over the
-  whole run (ff_cold), and the output settles within 0.014 dB (ss_hot).
+  whole run (ff_cold), and the output settles within 0.018 dB (tt, 2.2 GHz).
 
-The margins on the binding rows are thin: 0.05 dB of output at ss_hot and
-37 mV of Vds at ff_cold.
+The margins on the binding rows are thin: 0.21 dB of output at ss_hot and
+33 mV of Vds at ff_cold.
 
 Behavioural model
 -----------------
@@ -276,15 +292,15 @@ macro's own extracted ``pa`` run.
      - Limit
      - Unit
    * - Model against the calibrated macro, output at 6 dBm
-     - 0.044
+     - 0.027
      - <= 0.5
      - dB
    * - Total output of two tones at -25 dBc IMD3
-     - 14.48
+     - 14.38
      - >= 11 (goal)
      - dBm
    * - Knee Vk of the supply pushing
-     - 1.14
+     - 1.10
      -
      - V
    * - Phase pushing
@@ -293,10 +309,10 @@ macro's own extracted ``pa`` run.
      - deg/V
 
 Below the crossing, the gain's expansion puts a hump in the IMD3 curve. The
-model bench reports it 0.10 dB below -25 dBc, but that margin is the spacing
+model bench reports it 0.003 dB below -25 dBc, but that margin is the spacing
 of the bench's 400-point drive grid, not the hump's height (design review,
-third round, R27). The model's margin is taken off the grid in the next
-release.
+third round, R27). The model's margin is taken off the grid with the model's
+repair in release 0.9.
 
 .. image:: img/am_am_pm.png
 
@@ -305,35 +321,65 @@ release.
 Calibration
 -----------
 
-While rst_n is low the code is 32 with the half-LSB cell on, and the stack sees
-no RF. After rst_n rises the logic runs six trials on the falling clock edges,
-MSB first, with the half cell off. The latch compares the replica's drop on its
-sense resistor with the reference current's drop on a matched resistor at each
-rising edge, and a replica current above iref clears the trial bit. After the
-last trial the half cell comes back on and done rises, which centres the
-quantization error. One LSB is about 5 % of Iq at tt.
+While rst_n is low the code is 32 with the half-LSB cell on, the first replica
+is selected, and the stack sees no RF. rst_n is asserted asynchronously and
+its release is taken through two flops on the falling clock edge; the logic
+then holds the reset setting for four more falling edges. Six searches follow,
+one on each replica, each of six trials on the falling clock edges, MSB first,
+with the half and quarter cells off. During the searches a switch cuts the DAC
+from the stack's gate feed, so each trial settles on the DAC's own small load
+and not into the board's DC block. The latch compares the selected replica's
+drop on its sense resistor with the reference current's drop on a matched
+resistor at each rising edge, and a replica current above iref clears the
+trial bit. On alternate searches the latch inputs are exchanged and its
+decision inverted, so the latch offset enters three searches with each sign.
+After the sixth search the logic applies the mean of the six codes plus half an
+LSB, rounded to a quarter LSB through the half and quarter cells, closes the
+feed switch, deselects the replicas and raises done. One LSB is about 5 % of
+Iq at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Step, in falling clock edges from the first that sees rst_n high
+     - Edges
+   * - Reset synchroniser
+     - 0 and 1
+   * - Hold at the reset setting
+     - 2 to 5
+   * - Search of replica k (k = 1 to 6)
+     - 6k to 6k + 5
+   * - Setting applied, done high
+     - 42
 
 .. image:: img/calibration_trace.png
 
 The calibration logic has a self-checking testbench (every threshold from
-below code 0 to above code 63 with four latch offsets, and resets in
-mid-search), a reset test in Icarus with every input unknown until reset, and
-the stock OpenROAD flow on sky130hd. In the same sign-off run the flow gives no routing or DRC
-violation, setup slack 97.5 ns (slow) and 99.0 ns (fast), hold slack 0.83 ns
-(slow) and 0.22 ns (fast) with a 5 % derate, and a highest clock of 262 MHz
-for the register paths at the slow corner.
+below code 0 to above code 63 for six replicas with four latch offsets, resets
+held and pulsed at every edge, releases swept across a falling edge, a clock
+stopped after every trial), a reset test in Icarus with every input unknown
+until reset, also with the clock started after the release, and the stock
+OpenROAD flow on sky130hd. In the same sign-off run the flow gives no
+routing or DRC violation, setup slack 22.4 ns (slow) and 23.9 ns (fast) of the
+250 ns period with the port budgets, hold slack 0.53 ns (slow) and 0.13 ns
+(fast) with a 5 % derate, and a highest clock of 67 MHz for the register
+paths at the slow corner.
 
 Device stress
 -------------
 
 At ff_cold the drain swing is largest. In the same sign-off run (extracted
 core) the four devices share it within 0.12 V, and M3 carries the most
-(1.96 V). That peak, like M4's, comes in the first 12 ns of RF; settled, M3
-and M4 peak at 1.89 and 1.85 V. Each gate capacitor of the chains stays
-between 1.01 and 1.98 V gate to bulk, in inversion and within the thin
-oxide's 2.0 V. The waveforms behind these peaks were read at ss_hot and
-ff_cold (design review, release 0.4). At a 2:1 load mismatch at tt the worst
-device reaches 1.93 V (M4, 40 + j30 ohm, ``make mismatch``).
+(1.97 V). Each gate capacitor of the chains stays between 1.00 and 1.99 V gate
+to bulk, in inversion and within the thin oxide's 2.0 V. The stack's rows now
+carry their drawn sa, sb and sd, which give every finger about 10 % more
+current at a given bias than the netlists of release 0.4; the calibration
+sets the bias, so the peaks moved by at most 0.02 V. In release 0.4 the
+worst peaks came in the first 12 ns of RF and the waveforms were read at
+ss_hot and ff_cold (design review, release 0.4); they were not read again for
+this release. At a 2:1 load mismatch at tt the worst device reached 1.93 V
+(M4, 40 + j30 ohm, ``make mismatch`` on the release 0.4 sources; not rerun).
 
 .. image:: img/stress_ff_cold.png
 
@@ -341,11 +387,13 @@ Layout
 ------
 
 The stack with its gate capacitor chains occupies 75,941 um2 and the replica
-3,911 um2 (bounding boxes, from the same sign-off run). The chains' MIM feet
-hold about 13,500 um2 of MIM. Both blocks are clean in Magic's DRC
-and match their schematics in netgen LVS in their own sign-off configurations
-(``signoff run signoff/pa_stack.toml`` and ``signoff/replica.toml``, both
-SIGNOFF PASS on the release 0.4 sources).
+8,117 um2 (bounding boxes, from the same sign-off run). The replica holds its
+six M1r copies in one 64-gate row with 20 dummies at each end, each M2r copy
+in its own deep n-well, and Rs and Rr interleaved between dummy strips. The
+chains' MIM feet hold about 13,500 um2 of MIM. Both blocks are clean in
+Magic's DRC and match their schematics in netgen LVS in their own sign-off
+configurations (``signoff run signoff/pa_stack.toml`` and
+``signoff/replica.toml``, both SIGNOFF PASS in the same CI run).
 
 .. list-table::
    :header-rows: 0
@@ -356,9 +404,10 @@ SIGNOFF PASS on the release 0.4 sources).
 Limits not met
 --------------
 
-Every row of the specification is met at every locked corner, and every row
-of the ``pa`` and ``cal`` benches at the 31 crossings of its ranges that
-``make crossings`` runs. The margins are thin
-(0.05 dB of output at ss_hot, 37 mV of Vds at ff_cold), and the design's own
-targets of 16.3 dBm and 1.9 V, and 2.0 V at the band edges at ff_cold (2.02 V
-at 2.7 GHz), are not reached. They are listed in ``signoff/pending``.
+Every row of the specification is met at every locked corner. The margins
+are thin (0.21 dB of output at ss_hot, 33 mV of Vds at ff_cold), and the
+design's own targets of 16.3 dBm and 1.9 V, and 2.0 V at the band edges at
+ff_cold (2.02 V at 2.7 GHz), are not reached. The replica's copies carry 0.9 %
+(ss_hot) and 1.1 % (ss_cold) less a finger than M1 in the kit's model, against
+the 0.5 % that the project holds at tt and ff_hot. These are listed in
+``signoff/pending``.

@@ -1575,3 +1575,645 @@ harmonic impedances are those of that series circuit.
 Where the review found 2.08 V on M4 at 40 + j30 ohm for release 0.3, the worst
 device now stays at or under 1.93 V at every phase. No row holds it yet; protection comes after
 power control.
+
+Release 0.5: a calibration that holds on silicon
+================================================
+
+Release 0.4 was run at 11 crossings outside the project's set, into a 2:1 load
+and with 1 dB more drive, and its stack netlist was compared node by node with
+Magic's flat extraction. The findings R36 to R42 came from those runs; one
+fresh reviewer then read the changed plan by hand and with a Monte Carlo of
+the calibration budget (R43 to R47). Release 0.5 takes the calibration rows
+(R23, R24, R25, R37, R40, R42, R47) and leaves the others to the releases
+named below. No limit was eased.
+
+The calibration now runs six searches, one on each of six 1:50 replica copies
+selected by their M1r gates, with the latch inputs exchanged on alternate
+searches, and applies the mean code plus half an LSB rounded to a quarter
+LSB through new half and quarter cells. The DAC is cut from the stack's gate
+feed by a switch during the searches, and the bench clock is 4 MHz. The
+changed plan went to one more reviewer who saw only the specification and the
+plan (V1 to V3). Unless a row says otherwise, the runs below are
+``signoff sim`` of the named bench on the release 0.5 sources, with pa_stack
+and the replica extracted by the project's own merging step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 25 38
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R36
+     - One fixed operating point ties the worst output to the worst stress:
+       2.00 V at 7 dBm available and 2.18 V into a 2:1 load at ff_cold.
+     - high
+     - Releases 0.7 (levels) and 0.8 (swing guard).
+     - None in this release.
+   * - R37
+     - A 16-LSB trial is 1.25 to 2.6 LSB short at the latch edge because vb1
+       charges the 100 pF DC block through the gate feed.
+     - high
+     - A switch opens the feed during the searches, so vb1 carries only the
+       DAC's load; compared with the other candidates below.
+     - ``cal_settle``: the worst trial lies 0.017 (ss_hot), 0.046 (ss_cold), 0.018 (ff_cold) and 0.020 LSB (ff_hot) from its settled vb1 at the latch edge, and 0.010 LSB at tt; the crossings are in the table below. Candidates compared below.
+   * - R38
+     - The stress rows bind in the first 12 ns of RF at ff_cold.
+     - medium
+     - Release 0.8.
+     - None in this release.
+   * - R39
+     - 2.02 V on M3 at 2.7 GHz at ff_cold; no row holds band-edge stress.
+     - medium
+     - Release 0.8; listed.
+     - ``pa`` at ff_cold, 2.7 GHz, release 0.5 sources: 2.02 V on M3 (1.90 V at 2.2 GHz); in the pending list.
+   * - R40
+     - ``make crossings`` did not finish its calibration block benches.
+     - medium
+     - ``cal_settle`` no longer solves the whole macro once a code (Design
+       failures, "Operating points of the whole macro in cal_settle");
+       ``cal_final_code`` is replaced by its static search of each copy.
+     - ``make crossings`` on the release 0.5 sources: every bench at all 31 cases, table below.
+   * - R41
+     - MC2a in one well at the west end of M2's row.
+     - medium
+     - Release 0.7, with the stack's redraw.
+     - None in this release.
+   * - R42
+     - CI takes 21.5 minutes, with the three configurations one after
+       another.
+     - medium
+     - The drawn blocks' configurations run beside the macro's, one core
+       each; the model decks already ran side by side; the long runs stay
+       make targets.
+     - ``.ci/run`` on a fresh clone of commit 01c2b52 with an empty HOME: 1,781 s of wall time on 8 cores (29 min 41 s), of which the macro's rows took 1,173 s and its four faults 460 s; the stack's configuration (987 s of rows on one core) and the replica's finished beside it. The model bench took 918.6 s of CPU over its three decks. The margin to 30 minutes is thin; the calibration part of every pa, cal, ripple and kfactor run is the next place to save.
+   * - R43
+     - A search started on a rising bias (wake) decides its MSB with vb1 6 to
+       18 LSB low.
+     - high
+     - Every reset release passes a two-flop synchroniser and a hold of four
+       falling edges; with the feed open vb1 settles in nanoseconds, so the
+       hold covers the DAC mirror's restart. en and its cases come with
+       release 0.6.
+     - ``logic`` (release cases) and ``cal_settle`` (first trial of each
+       search within the worst trial figure of R37).
+   * - R44
+     - The gate_bias divider draws 22.6 uA from vpa.
+     - high
+     - Release 0.6.
+     - None in this release.
+   * - R45
+     - No window for a swing guard with 3 dB steps.
+     - high
+     - Release 0.8.
+     - None in this release.
+   * - R46
+     - The differential target leaves 0.06 dB for the balun.
+     - medium
+     - Release 1.0.
+     - None in this release.
+   * - R47
+     - Four copies rounded to the half cell give 1.60 to 1.72 % sigma.
+     - medium
+     - Six copies and a quarter cell; with six codes the mean plus half an LSB
+       never falls on a quarter-LSB tie (4S + 3 is never a multiple of 6), so
+       no tie rule is needed.
+     - ``make cal300``: 1.22 % over 300 samples at tt (budget 1.27 %); the logic's rounding is checked against the bench's own reference over the threshold sweep, which reaches the sums 0 and 378 and all four quarter values (``logic``).
+   * - R23
+     - The replica's fingers carry 0.875 of an M1 finger's current.
+     - high
+     - M1r in one 64-gate row, 20 dummies at each end; sa, sb and sd in the
+       schematics and the project's own extractions.
+     - ``finger_stress`` and the project's row ``replica_finger_stress``:
+       table below.
+   * - R24
+     - Calibrated spread 2.86 % against 2.01 % uncalibrated.
+     - high
+     - Six copies, latch swap, quarter cell.
+     - ``make cal300`` and ``make cal100_ff_hot``: table below.
+   * - R25
+     - No synchroniser on the reset release; a trial register with its own
+       synchronous reset escapes both logic benches.
+     - high
+     - Asynchronous assertion, a two-flop synchroniser on the falling edge,
+       the hold; the fault is planted.
+     - ``logic``: 726 cases, 0 failures (short pulse inside a high phase,
+       release before the clock, release swept from -2 to +2 ns across a
+       falling edge, clock stopped after every trial, reset in each of the
+       six searches). ``logic_reset``: 0 unknown outputs, also with the clock
+       started 3 us after the release. The planted trial register fault
+       fails the logic bench (``signoff run``, faults).
+   * - V1
+     - Review of the changed plan: the feed switch of standard devices is
+       8 to 110 kohm at ss, -40 C with a 1.62 V core rail (vb1 near 0.86 V),
+       so g1 follows the final code only after 15 to 28 us.
+     - high
+     - Low-threshold devices for the feed switch (20 um each) and the copy
+       select switches; the RF starts 3 us after done.
+     - ``cal`` at ss_cold reads Iq 3.9 to 4.4 us after done: 9.99 mA; ``pa`` at ss_cold, whose RF starts 3.1 us after done, changes by 0.008 dB over its last 100 ns (``settle_db``).
+   * - V2
+     - Review: calibration at 1 MHz takes most of CI (about 50 s a run, 25
+       calibrating runs and 9 pa runs).
+     - medium
+     - Bench clock 4 MHz, since no trial waits for the DC block any more.
+     - ``cal`` at tt: the ``signoff sim`` call with the deck at 1 MHz (45 us of calibration) took 111 s of wall time on a quiet core, about 45 s of it signoff's own Magic extraction of the stack; the deck at 4 MHz (10.75 us) took 44 s of analysis time alone (ngspice's rusage). The small steps at the clock edges set most of the cost, so a faster clock saves less than its ratio.
+   * - V3
+     - Review: the copy ratio moves about 1 % between corners, from the kit's
+       width-scaled corner shift (0.993 for a 16 um copy against 0.965 for
+       M1) and M2r's lower Vds.
+     - low
+     - Kept; the systematic term is in the budget, and the corner rows hold
+       with margin. Drawing M1 as 16 um instances only to match a model
+       artefact was not done.
+     - ``replica_ratio`` (schematic, every copy in turn at the vb1 that gives M1 10 mA): the mean of the six copies against 1:50 is -0.59 % at tt, -1.06 % at ss_hot, -1.57 % at ss_cold (M2r at 0.33 V of Vds), +0.02 % at ff_cold and +0.07 % at ff_hot. ``cal`` at the five locked corners lands at 9.85 to 10.26 mA.
+
+Replica stress
+--------------
+
+``finger_stress`` runs the replica cell with each copy selected in turn, M2r held
+in triode so each copy's M1r drain sits at a known voltage, against an M1 of
+the drawn row (200 fingers, sa = sb = sd = 0.29 um) at the same gate and drain
+voltage, with the gate set for 50 uA a finger. The ratio is a copy's current
+a finger against M1's. "One dummy" is a copy behind a single dummy at each
+end, as drawn in release 0.4, and "no stress" a copy without sa and sb, as
+every netlist of release 0.4 had it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Six copies
+     - Worst copy
+     - One dummy
+     - No stress
+   * - tt
+     - 0.9959 to 0.9972
+     - 0.41 %
+     - 0.879
+     - 0.902
+   * - ss_hot
+     - 0.9910 to 0.9921
+     - 0.90 %
+     - 0.886
+     - 0.906
+   * - ss_cold
+     - 0.9890 to 0.9904
+     - 1.10 %
+     - 0.860
+     - 0.885
+   * - ff_cold
+     - 1.0024 to 1.0038
+     - 0.38 %
+     - 0.868
+     - 0.894
+   * - ff_hot
+     - 1.0019 to 1.0031
+     - 0.31 %
+     - 0.892
+     - 0.913
+
+The tt row is from the schematic, the others from the extracted replica (both
+carry the same sa and sb, and the ff_hot figures agree to four places). The
+project's row ``replica_finger_stress`` holds the worst copy within 0.5 % at
+tt and ff_hot; the stretch row over every corner misses at ss_hot and ss_cold
+and stands in the pending list (V3). Copies 1 and 6, nearest the row's ends,
+differ from copies 3 and 4 by 0.13 %, which the mean over the six cancels to
+first order.
+
+Trial settling
+--------------
+
+The candidates of the plan were compared on ``cal_settle`` at ss_hot and
+ff_cold: vb1 at each of the 36 latch edges against the settled vb1 of the same
+code, taken from a copy of the bias blocks stepping through every code in the
+same transient. The candidates without the switch ran on a copy of the release
+0.5 sources with the switch's control tied to vss (feed always closed), and the
+settling time of each was set through the bench clock (``--at
+clock_period``): a settling cycle per trial at 1 MHz gives a trial 1.5 us, the
+low phase of a 333 kHz clock, and the slower clock is 250 kHz. A larger feed
+alone (about 120 kohm) was not built: its 12 us tail into the DC block would
+also break the 2 us wake of release 0.6 (R43).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Settling a trial
+     - Six searches
+     - Worst trial, ss_hot (LSB)
+     - Worst trial, ff_cold (LSB)
+   * - Feed closed, 1 MHz (release 0.4's timing)
+     - 500 ns
+     - 43 us
+     - 1.39
+     - 2.31
+   * - Feed closed, a settling cycle per trial at 1 MHz
+     - 1.5 us
+     - 79 us
+     - 0.157
+     - 0.398
+   * - Feed closed, 250 kHz clock
+     - 2 us
+     - 172 us
+     - 0.055
+     - 0.167
+   * - Feed switch open during the searches, 4 MHz (kept)
+     - 125 ns
+     - 10.75 us
+     - 0.017
+     - 0.018
+
+The switch is kept. A settling cycle per trial still leaves 0.40 LSB at
+ff_cold; the 250 kHz clock settles within a quarter LSB at both corners
+(0.17 LSB at ff_cold) but makes the calibration 172 us long, against 10.75 us
+with the switch, in every calibrating run. Its cost is one more period after done, when g1 follows the
+final setting into the DC block through the switch and the feed (V1); the pa
+bench starts RF 3.2 us after done. At the locked corners the worst trial is
+0.017 (ss_hot), 0.046 (ss_cold), 0.018 (ff_cold) and 0.020 LSB (ff_hot); the
+tt figure is in the crossings table. The output at ss_hot is 16.21 dBm (``pa``,
+release 0.5 sources), against 16.05 dBm in release 0.4; the stack's rows now
+carry their stress parameters, with which each finger of M1 to M4 carries
+about 10 % more current at a given bias than without them.
+
+Calibrated spread
+-----------------
+
+``make cal300`` calibrates 300 mismatch samples at tt and ``make
+cal100_ff_hot`` 100 at ff_hot (``signoff sim signoff/napstak.toml cal``,
+default seed, pa_stack and the replica extracted). Sigma is the standard
+deviation over the mean. The spread before calibration is the stack's current
+at the reset code in the same samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Samples
+     - Calibrated Iq
+     - Sigma
+     - Outside 9 to 11 mA
+     - Sigma before calibration
+   * - Release 0.4, tt (design review, R24)
+     - 100
+     -
+     - 2.86 %
+     -
+     - 2.01 %
+   * - ``make cal300``, tt
+     - 300
+     - 9.709 to 10.408 mA, mean 10.031 mA
+     - 1.22 %
+     - 0
+     - 2.20 %
+   * - ``make cal100_ff_hot``, ff_hot
+     - 100
+     - 9.693 to 10.318 mA, mean 9.990 mA
+     - 1.22 %
+     - 0
+     - 2.07 %
+
+The tt figure lies close to the 1.27 % of the budget's Monte Carlo for six
+copies with the quarter cell, and the calibrated spread is now well below the
+uncalibrated one. No sample misses the 9 to 11 mA window at either corner.
+
+Each term measured on its own at tt (``make terms``, 100 mismatch samples,
+``replica_ratio`` on the schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Bench, figure
+     - Sigma
+     - Share of Iq
+     - Release 0.4
+   * - One replica copy against M1
+     - ``replica_ratio``, copy1_ratio_err_pct
+     - 2.33 %
+     - 2.33 %
+     - 2.30 %
+   * - Mean of the six copies against M1
+     - ``replica_ratio``, ratio_err_pct
+     - 1.08 %
+     - 1.08 %
+     -
+   * - Latch trip point, with the swap cell in front
+     - ``strongarm_trip``, trip_mv
+     - 1.86 mV
+     - 0.75 % a search, cancelled in pairs by the swap
+     - 0.80 %
+   * - DAC step at the 31 to 32 carry
+     - ``bias_dac_span``, carry_dnl_lsb
+     - 0.084 LSB
+     - 0.41 %
+     - 0.48 %
+   * - Rs against Rr
+     - ``sense_pair``, pair_error_pct
+     - 0.21 %
+     - 0.21 %
+     - 0.24 %
+
+The mean of six copies spreads a little more than one copy's 2.33 % over the
+square root of six (0.95 %), since M1's own mismatch and the shared Rs and Rr
+enter every copy alike. With the quantization that six dithered codes and the
+quarter cell leave (about 0.5 %, budget), these terms add to about 1.3 %,
+against the 1.22 % measured over 300 samples.
+
+Crossings
+---------
+
+``make crossings`` ran the macro's ``cal`` and the block benches at the 31
+crossings of the project's set (15 with resistor and capacitor corners
+together, 16 apart), on the release 0.5 sources with pa_stack and the replica
+extracted (build/crossings_cal, build/crossings_blocks, build/crossings_pa,
+build/crossings_core, build/crossings_ratio). The first ``pa`` runs at eight
+of the crossings were stopped by signoff's 30-minute time-out while twelve
+other design runs shared the machine; they were run again with a 60-minute
+limit. ``finger_stress`` was run again at every crossing after its fix
+(Design failures, "A replica ratio read from an unsettled operating point").
+In the table "setting against threshold" is the applied setting against the
+copies' mean threshold (quantization alone leaves up to half an LSB), and
+"against static codes" is the applied setting against the same average of
+the static search's codes; a copy whose threshold lies within a latch offset
+of a code boundary moves the second by a quarter LSB or more while the first
+stays small.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Worst trial (LSB)
+     - Setting against threshold (LSB)
+     - Against static codes (LSB)
+     - Calibrated Iq (mA)
+     - Worst copy ratio (%)
+     - pout (dBm)
+     - Vds, Vgd (V)
+   * - ff_low_supply_cold
+     - 0.023
+     - -0.15
+     - +0.00
+     - 9.87
+     - 0.44
+     - 17.78
+     - 1.65, 1.59
+   * - ff_low_supply_hot
+     - 0.008
+     - -0.24
+     - +0.00
+     - 9.87
+     - 0.25
+     - 16.63
+     - 1.52, 1.46
+   * - tt_low_supply_cold
+     - 0.041
+     - -0.02
+     - +0.00
+     - 10.00
+     - 0.39
+     - 17.49
+     - 1.67, 1.61
+   * - tt_low_supply_hot
+     - 0.015
+     - -0.04
+     - +0.00
+     - 10.00
+     - 0.42
+     - 16.49
+     - 1.53, 1.48
+   * - ss_rlow_cold
+     - 0.046
+     - -0.19
+     - +0.00
+     - 9.95
+     - 1.00
+     - 17.27
+     - 1.67, 1.63
+   * - ss_rlow_hot
+     - 0.017
+     - +0.50
+     - +0.25
+     - 10.25
+     - 0.90
+     - 16.21
+     - 1.54, 1.50
+   * - ff_rhigh_cold
+     - 0.018
+     - +0.27
+     - +0.75
+     - 10.15
+     - 0.38
+     - 19.80
+     - 1.97, 1.78
+   * - ff_rhigh_hot
+     - 0.024
+     - -0.43
+     - +0.00
+     - 9.76
+     - 0.19
+     - 18.62
+     - 1.91, 1.83
+   * - tt_rhigh_cold
+     - 0.023
+     - +0.14
+     - +0.00
+     - 10.11
+     - 0.44
+     - 18.65
+     - 1.80, 1.58
+   * - tt_rhigh_hot
+     - 0.006
+     - +0.28
+     - +0.00
+     - 10.18
+     - 0.48
+     - 17.63
+     - 1.70, 1.60
+   * - tt_rlow_cold
+     - 0.025
+     - +0.49
+     - +0.00
+     - 10.24
+     - 0.34
+     - 18.61
+     - 1.78, 1.57
+   * - tt_rlow_hot
+     - 0.013
+     - +0.14
+     - +0.00
+     - 10.07
+     - 0.37
+     - 17.58
+     - 1.70, 1.60
+   * - tt_high_supply_low_core
+     - 0.026
+     - -0.27
+     - +0.00
+     - 9.92
+     - 0.41
+     - 19.00
+     - 1.88, 1.78
+   * - ff_hot_low_core
+     - 0.011
+     - +0.35
+     - +0.00
+     - 10.26
+     - 0.19
+     - 18.64
+     - 1.91, 1.83
+   * - ss_cold_high_supply
+     - 0.046
+     - -0.21
+     - +0.00
+     - 9.99
+     - 1.10
+     - 19.44
+     - 1.94, 1.73
+   * - ss_rhigh_clow_3v0_cold
+     - 0.048
+     - -0.25
+     - +0.00
+     - 9.93
+     - 1.10
+     - 17.29
+     - 1.69, 1.63
+   * - ss_rhigh_clow_3v0_hot
+     - 0.015
+     - -0.06
+     - +0.00
+     - 10.04
+     - 1.01
+     - 16.22
+     - 1.55, 1.50
+   * - ss_rhigh_clow_3v6_cold
+     - 0.017
+     - -0.03
+     - +0.00
+     - 10.06
+     - 1.10
+     - 19.42
+     - 1.94, 1.73
+   * - ss_rhigh_clow_3v6_hot
+     - 0.013
+     - +0.08
+     - +0.00
+     - 10.11
+     - 1.01
+     - 18.29
+     - 1.88, 1.77
+   * - ff_rlow_chigh_3v0_cold
+     - 0.014
+     - -0.35
+     - +0.00
+     - 9.77
+     - 0.49
+     - 17.78
+     - 1.64, 1.59
+   * - ff_rlow_chigh_3v0_hot
+     - 0.024
+     - +0.31
+     - +0.00
+     - 10.10
+     - 0.31
+     - 16.65
+     - 1.52, 1.46
+   * - ff_rlow_chigh_3v6_cold
+     - 0.025
+     - +0.20
+     - +0.00
+     - 10.05
+     - 0.49
+     - 19.79
+     - 1.97, 1.78
+   * - ff_rlow_chigh_3v6_hot
+     - 0.014
+     - -0.27
+     - +0.00
+     - 9.85
+     - 0.31
+     - 18.61
+     - 1.92, 1.83
+   * - ss_rlow_chigh_3v0_cold
+     - 0.042
+     - -0.19
+     - +0.00
+     - 9.95
+     - 1.00
+     - 17.30
+     - 1.68, 1.63
+   * - ss_rlow_chigh_3v0_hot
+     - 0.016
+     - +0.49
+     - +0.25
+     - 10.25
+     - 0.90
+     - 16.24
+     - 1.54, 1.50
+   * - ss_rlow_chigh_3v6_cold
+     - 0.017
+     - +0.31
+     - +0.00
+     - 10.21
+     - 1.00
+     - 19.42
+     - 1.93, 1.73
+   * - ss_rlow_chigh_3v6_hot
+     - 0.011
+     - -0.08
+     - +0.00
+     - 10.02
+     - 0.90
+     - 18.29
+     - 1.87, 1.76
+   * - ff_rhigh_clow_3v0_cold
+     - 0.027
+     - +0.30
+     - +0.00
+     - 10.15
+     - 0.38
+     - 17.79
+     - 1.65, 1.59
+   * - ff_rhigh_clow_3v0_hot
+     - 0.010
+     - +0.43
+     - +0.00
+     - 10.23
+     - 0.19
+     - 16.64
+     - 1.53, 1.46
+   * - ff_rhigh_clow_3v6_cold
+     - 0.010
+     - +0.52
+     - +1.00
+     - 10.31
+     - 0.38
+     - 19.81
+     - 1.96, 1.79
+   * - ff_rhigh_clow_3v6_hot
+     - 0.009
+     - -0.43
+     - +0.00
+     - 9.76
+     - 0.19
+     - 18.60
+     - 1.92, 1.83
+
+Every case finished. Over the 31 cases every trial lies within 0.048 LSB of
+its settled vb1 at the latch edge, the applied setting lies within -0.43 to
++0.52 LSB of the copies' mean threshold, and the calibrated Iq within 9.76 to
+10.31 mA. ``pa`` gives at least 16.21 dBm and 38.0 % (ss, 3.0 V, 85 C, low
+resistors), at most 1.97 V of Vds and 1.83 V of Vgd, at most 1.99 V on a gate
+capacitor's oxide, and at least 0.081 V of reverse bias on every well
+junction. Of the block benches, ``pa_stack_rf`` gives at least 16.34 dBm and
+at most 1.97 V (the two cases its secant search voided were run again after
+its fix, build/t_rf2), ``pa_stack_cout`` 0.78 to 1.60 pF, ``sense_pair``
+0.52 % at every case (the Rr trim), and ``replica_ratio`` (schematic) -1.57 to
++0.22 % for the mean of the six copies with M2r at least 0.109 V above its
+saturation voltage. On the core rail alone (eight cases of transistor and
+resistor corners at both temperature ends) the 10 mA point lies between codes
+26.2 and 38.2, the quarter and half cells give 0.251 to 0.258 and 0.515 to
+0.529 LSB, a 16-LSB DAC step settles within 0.001 LSB, and the latch trips at
+0.50 to 0.52 mV and decides within 7.5 ns. No case missed a row, so none was
+added as a corner of the sign-off configuration.

@@ -365,3 +365,75 @@ of commit 9a51fb6). A 33 pF block left 0.36 LSB at tt. The release keeps the
 100 pF block and lists the settling in the pending list; the cure is a match
 that keeps the drive with a smaller block, or a vb1 decoupled from the gate
 feed.
+
+A replica in short diffusion
+----------------------------
+The release 0.4 replica put its four M1r fingers behind one dummy at each
+end, so each finger saw 0.83 um of diffusion to its edges against the 200-finger
+row of M1. No netlist passed sa and sb, so every run treated the two alike. With
+the drawn values passed, a replica finger carries 0.879 of an M1 finger's
+current at tt and 0.892 at ff_hot (``finger_stress``, "one_dummy_ratio"), which
+would set Iq about 13 % high on silicon. The replica's M1r row now has 20
+dummies at each end, the stack and the replica pass sa, sb and sd from the
+drawn diffusion in their schematics and in the project's own extractions
+(``layout/stress.py``), and a row of the project's own holds the worst copy
+within 0.5 % at tt and ff_hot.
+
+A copy split for a common centroid
+----------------------------------
+The first arrangement of the six copies split each into two pairs of fingers,
+mirrored about the row's centre, each pair its own instance (w = 8, nf = 2).
+The kit scales a corner's threshold shift with the instance's total width, so
+at ff, 85 C such a copy carried 1.0 to 1.2 % more a finger than M1 against
+0.5 to 0.6 % for contiguous four-finger copies (design runs of the bare
+devices at 1.0 V of drain, 20 dummies, outside the project). Each copy is now one
+contiguous device of four fingers; the six copies together are centred in the
+row, and the calibration's mean over them cancels a linear gradient.
+
+A feed switch that did not conduct at ss_cold
+---------------------------------------------
+The first feed switch between vb1 and the gate feed was a pair of standard
+nfet_01v8 and pfet_01v8 devices, 10 um wide. At ss, -40 C with a 1.62 V core
+rail, vb1 sits near 0.86 V and the pair measured 8 kohm at 0.80 V and 42 kohm
+at 0.86 V (review finding V1, its own runs), so g1 would have taken 15 to
+28 us to follow the final code after done and the RF rows would have run at a
+wrong bias. The switch is now of nfet_01v8_lvt (20 um, L 0.15) and
+pfet_01v8_lvt (20 um, L 0.35), and the copy select switches are low-threshold
+as well.
+
+Calibration bench read the half cell at the wrong level
+-------------------------------------------------------
+The first six-copy ``cal`` bench read the half and quarter cells as
+v(xtop.xanalog.half), a node that does not exist at that level (the cells'
+ports are the macro's own nets, v(xtop.half)). ngspice printed an error, the
+failed measure kept its last value, and the bench still printed a code. The
+code reading now fails the bench when a level cannot be read.
+
+Operating points of the whole macro in cal_settle
+-------------------------------------------------
+``cal_settle`` found each code's settled vb1 with an ``op`` of its copy of the
+analog blocks, 64 times, but every ``op`` also solved the calibrating macro of
+the same deck, which needs source stepping and a transient fallback each time.
+That is why ``make crossings`` of release 0.4 finished the bench at 11 of 31
+cases. The copy of the bias blocks now steps through every code of every
+replica copy, 50 ns a code, inside the same transient.
+
+A replica ratio read from an unsettled operating point
+------------------------------------------------------
+At one crossing (tt, 3.0 V, -40 C) ``finger_stress`` on the extracted replica
+printed copy ratios of 2.2 against about 1.0 at every other case (``make
+crossings``, build/crossings_blocks). Magic extracts each resistor body as a
+node with capacitance only, so every operating point of the bench fell over to
+ngspice's transient one, and there it was read before the replica had
+settled. The bench now sets a 1e12 ohm shunt on every node, the operating
+points converge directly, and the case gives 0.997 (0.39 %) with the other
+corners unchanged.
+
+A secant search that converged
+------------------------------
+``pa_stack_rf`` finds the stack's bottom-gate bias by five secant steps. At
+two crossings (tt, 3.6 V pad with a 1.62 V core rail, and ss, 3.6 V, 85 C with
+low resistors and high capacitors) it reached the bias exactly before the
+fifth step, the next step divided by zero, and signoff voided both runs
+although their figures printed (``make crossings``, build/crossings_blocks).
+The slope is now updated only from a step that moved the bias.

@@ -18,6 +18,12 @@ vgr5 gr5 0 0
 vgr6 gr6 0 0
 xm1 dm1 g 0 0 sky130_fd_pr__nfet_01v8 w=800 nf=200 l=0.25 ad=116.6 as=116.6 pd=862.3 ps=862.3 sa=0.29 sb=0.29 sd=0.29
 xrep vcore vpa vssr gr1 gr2 gr3 gr4 gr5 gr6 vpa 0 sense ref vssr replica
+* The extracted replica's resistor bodies are nodes with capacitance only, so
+* every operating point failed over to a transient one, which at
+* tt_low_supply_cold was read before the replica had settled. A tera-ohm
+* shunt on every node lets the operating point converge directly.
+.option rshunt=1e12
+
 xunstressed dflat g 0 0 sky130_fd_pr__nfet_01v8 w=16 nf=4 l=0.25 ad=2.32 as=2.32 pd=17.16 ps=17.16
 vflat dflat 0 1.0
 xshort dshort g 0 0 sky130_fd_pr__nfet_01v8 w=16 nf=4 l=0.25 ad=2.32 as=2.32 pd=17.16 ps=17.16 sa=0.83 sb=0.83 sd=0.29

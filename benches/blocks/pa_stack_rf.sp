@@ -53,15 +53,17 @@ let vb = 0.8
 let vbp = 0
 let iqp = 0
 let it = 0
+let slope = 0.2
 while it lt 5
   alter VB1 dc = vb
   tran 0.1n 40n
   meas tran iqm avg i(VSTACK) from=30n to=40n
   let iq = iqm
   if it gt 0
-    let slope = (iq - iqp)/(vb - vbp)
-  else
-    let slope = 0.2
+    let step = vb - vbp
+    if abs(step) gt 1e-9
+      let slope = (iq - iqp)/step
+    end
   end
   let vbp = vb
   let iqp = iq

@@ -5,106 +5,126 @@ microcontroller. Four stacked nfet_01v8 devices, each in its own deep n-well, de
 50 ohm from the 3.3 V pad supply. The upper gates float at RF on chains of MOS capacitors of the
 stack's own oxide, in series with MIM feet that take only the DC, so the drain swing divides
 between the devices in the same way at either capacitor corner. The board's output network loads
-the stack as continuous class-F (second harmonic reactive, third open). At start-up a replica of the two lower
-devices, a StrongARM latch and a 6-bit successive-approximation search set the bottom-gate bias, so
-the quiescent current is 10 mA at any corner.
+the stack as continuous class-F (second harmonic reactive, third open). At start-up six 1:50
+replicas of the two lower devices, a StrongARM latch and a 6-bit successive-approximation search,
+run once on each replica, set the bottom-gate bias to the mean of the six codes, so the
+quiescent current is 10 mA at any corner.
 
 ```
                  vpa (3.0..3.6 V)                     vcore (1.62..1.98 V)
                    |                                      |
              +-----+------+                  +------------+------------+
              | gate_bias  | vb2 vb3 vb4      | bias_dac   |  replica   |
-             | divider,   |---------+        | 6 bit, 1/2 | M1r M2r    |
-             | MIM decap  |         |  vb1   | diode + R  | Rs Rr      |
-             +------------+         |  +-----+            +--+----+--+
-                                    v  v           ibias      |    |  iref
+             | divider,   |---------+        | 6 bit, 1/2,| 6 x M1r M2r|
+             | MIM decap  |         | feed   | 1/4, feed  | Rs Rr      |
+             +------------+         |  +-----+ switch     +--+----+--+
+                                    v  v   vb1, replica_select |    |  iref
    rf_in --[input match Q 15]--> +-----------+           sense  ref
                                  | pa_stack  |            +-----------+
-   rf_out <--[output net Q 30]-- | M1..M4    |            | strongarm |<-- clk
-            (choke from vpa)     | C2..C4    |            +-----+-----+
-                                 +-----------+                  | comp
-                                          code[5:0], half +-----+---+
-                                          <---------------| sar_cal |<-- clk, rst_n
+   rf_out <--[output net Q 30]-- | M1..M4    |            | latch_swap|
+            (choke from vpa)     | C2..C4    |            | strongarm |<-- clk
+                                 +-----------+            +-----+-----+
+                                                                | comp
+              code[5:0], half, quarter, select[5:0], swap,+-----+---+
+              isolate <-----------------------------------| sar_cal |<-- clk, rst_n
                                                           +---------+--> done
 ```
 
 ## Results
 
-Release 0.4 re-closes the stack at the corners that hurt it. The locked corners now pair each
-transistor corner with the capacitor corner that hurts it (ss_hot with low resistors and
-capacitors, ss_cold at 3.6 V and ff_cold with high ones). The stack is extracted flat before its
-fingers merge, and each named node keeps Magic's flat capacitance within 5 %. The upper gate
-capacitors are chains of nfet_01v8 capacitors held in inversion on MIM feet, M3 and M4 are
-1600 um wide, the drain plates cross the gate rails on metal4, and the board's input match has a
-resistive part. The figures come from `signoff run signoff/napstak.toml` on the release 0.4
-sources (2026-12-21, the run behind the datasheet), through the bench named in each row. The
-limits are the specification's, or the project's own where the row says so. The Source column
-says what was simulated: "extracted" is the macro with pa_stack and replica extracted from their
-layouts (capacitance only) and the bias DAC, gate bias divider and latch as schematics; "model"
-is the Python model fitted to extracted runs; "logic" is the RTL or its layout.
+Release 0.5 makes the calibration hold on silicon. Six exact 1:50 replica copies, selected in turn
+by their M1r gates, sit in one 64-gate row behind 20 dummy fingers at each end, so each carries an
+M1 finger's current in the kit's diffusion-stress model, and every matched device now carries sa,
+sb and sd from the drawn diffusion in the schematics and in the project's own extractions. The
+logic runs one search on each copy, exchanges the latch inputs on alternate searches, and applies
+the mean code plus half an LSB rounded to a quarter LSB through new half and quarter cells. A
+low-threshold switch cuts the DAC from the stack's gate feed during the searches, so each trial
+settles on vb1 alone and not into the board's DC block, and the bench clock is 4 MHz. Reset
+asserts asynchronously and releases through a two-flop synchroniser and a hold of four clocks.
+The figures come from `signoff run signoff/napstak.toml` in `.ci/run` on a fresh clone of the
+release 0.5 sources (commit 01c2b52, 2026-12-21, the run behind the datasheet), through the bench
+named in each row. The limits are the specification's, or the project's own where the row says so.
+The Source column says what was simulated: "extracted" is the macro with pa_stack and replica
+extracted from their layouts (capacitance only) and the bias DAC, gate bias divider, copy
+switches, latch swap and latch as schematics; "model" is the Python model fitted to extracted
+runs; "logic" is the RTL or its layout.
 
 | Figure | Limit | tt | Worst other corner | Bench | Source |
 |---|---|---|---|---|---|
-| Output power at 2.45 GHz | at least 16 dBm | 17.98 dBm | 16.05 dBm at ss_hot | pa | extracted |
-| Drain efficiency at 2.45 GHz | at least 30 % | 43.7 % | 37.2 % at ss_hot | pa | extracted |
-| Output power at 2.2 and 2.7 GHz | at least 15 dBm | 18.01, 17.20 dBm | tt only | pa | extracted |
-| Drain efficiency at 2.2 and 2.7 GHz | at least 25 % | 44.5, 37.6 % | tt only | pa | extracted |
-| Peak Vds of any device | at most 2.0 V | 1.72 V (M4) | 1.96 V (M3) at ff_cold | pa | extracted |
-| Peak Vgd of any device | at most 2.0 V | 1.55 V (M1) | 1.81 V (M1) at ff_hot | pa | extracted |
-| Supply power, vpa and vcore | at most 240 mW | 144.7 mW | tt only | pa | extracted |
-| Output of the calibrated macro at tt | at least 16 dBm | 17.98 dBm | tt only | pa | extracted |
-| Least well reverse bias | at least 0 V | 0.141 V | 0.109 V at ff_cold | pa | extracted |
-| Power change over the last 100 ns | at most 0.1 dB | 0.012 dB | 0.014 dB at ss_hot | pa | extracted |
-| Quiescent current, calibrated | 9 to 11 mA | 10.12 mA | 9.77 to 10.61 mA | cal | extracted |
-| Same, 20 mismatch samples | 9 to 11 mA | 9.45 to 10.49 mA | tt only | cal | extracted |
-| Quiescent current at the reset code | printed | 10.06 mA | 7.55 to 14.14 mA | cal | extracted |
-| Spread before calibration, sigma/mean of 20 samples | printed | 2.16 % | tt only | cal | extracted |
-| Spur from 20 mV, 40 MHz ripple | at most -40 dBc | -53.6 dBc | tt only | ripple | extracted |
-| Model against the macro, output at 6 dBm | at most 0.5 dB | 0.044 dB | tt only | model | model and extracted |
-| Two-tone output at -25 dBc IMD3 (stretch) | at least 11 dBm | 14.48 dBm | tt only | model | model |
-| Stability factor K, 0.1 to 10 GHz (stretch) | above 1 | 2.99 | 1.68 at ss_cold | kfactor | extracted |
+| Output power at 2.45 GHz | at least 16 dBm | 18.08 dBm | 16.21 dBm at ss_hot | pa | extracted |
+| Drain efficiency at 2.45 GHz | at least 30 % | 44.4 % | 38.0 % at ss_hot | pa | extracted |
+| Output power at 2.2 and 2.7 GHz | at least 15 dBm | 18.11, 17.25 dBm | tt only | pa | extracted |
+| Drain efficiency at 2.2 and 2.7 GHz | at least 25 % | 45.1, 37.8 % | tt only | pa | extracted |
+| Peak Vds of any device | at most 2.0 V | 1.71 V (M4) | 1.97 V (M3) at ff_cold | pa | extracted |
+| Peak Vgd of any device | at most 2.0 V | 1.58 V (M1) | 1.83 V (M1) at ff_hot | pa | extracted |
+| Supply power, vpa and vcore | at most 240 mW | 145.6 mW | tt only | pa | extracted |
+| Output of the calibrated macro at tt | at least 16 dBm | 18.08 dBm | tt only | pa | extracted |
+| Least well reverse bias | at least 0 V | 0.142 V | 0.109 V at ff_cold | pa | extracted |
+| Power change over the last 100 ns | at most 0.1 dB | 0.011 dB | 0.016 dB at ss_hot | pa | extracted |
+| Quiescent current, calibrated | 9 to 11 mA | 10.16 mA | 9.85 to 10.25 mA | cal | extracted |
+| Same, 20 mismatch samples | 9 to 11 mA | 9.71 to 10.20 mA | tt only | cal | extracted |
+| Quiescent current at the reset code | printed | 11.01 mA | 8.24 to 15.47 mA | cal | extracted |
+| Spread before calibration, sigma/mean of 20 samples | printed | 2.49 % | tt only | cal | extracted |
+| Spur from 20 mV, 40 MHz ripple | at most -40 dBc | -53.3 dBc | tt only | ripple | extracted |
+| Model against the macro, output at 6 dBm | at most 0.5 dB | 0.027 dB | tt only | model | model and extracted |
+| Two-tone output at -25 dBc IMD3 (stretch) | at least 11 dBm | 14.38 dBm | tt only | model | model |
+| Stability factor K, 0.1 to 10 GHz (stretch) | above 1 | 2.97 | 1.84 at ss_cold | kfactor | extracted |
 | Worst S11, 2.2 to 2.7 GHz (project's own) | at most -10 dB | -14.9 dB | -13.7 dB at ss_hot | kfactor | extracted |
-| Gate capacitor oxide, peak (project's own) | at most 2.0 V | 1.76 V | 1.98 V at ff_cold | pa | extracted |
-| Gate capacitor, least gate-to-bulk (stretch) | at least 0.9 V | 0.96 V | 0.91 V at ss_hot | pa | extracted |
+| Gate capacitor oxide, peak (project's own) | at most 2.0 V | 1.76 V | 1.99 V at ff_cold | pa | extracted |
+| Gate capacitor, least gate-to-bulk (stretch) | at least 0.9 V | 0.95 V | 0.90 V at ss_hot | pa | extracted |
+| Worst replica copy a finger against M1, stress model (project's own) | at most 0.5 % | 0.41 % | 0.31 % at ff_hot | finger_stress | extracted |
+| Same, every corner (stretch) | at most 0.5 % | 0.41 % | 1.10 % at ss_cold (missed) | finger_stress | extracted |
 | Failures of the logic's testbench | 0 | 0 | no corner | logic | logic, Verilator |
 | Outputs unknown after reset | 0 | 0 | no corner | logic_reset | logic, Icarus |
 | DRC and routing violations of the logic's layout | 0 | 0 | no corner | flow | logic, OpenROAD |
-| Setup slack, slow and fast | at least 0 ns | 97.5, 99.0 ns | no corner | flow | logic, OpenROAD |
-| Hold slack, slow and fast | at least 0 ns | 0.83, 0.22 ns | no corner | flow | logic, OpenROAD |
+| Setup slack at 4 MHz, slow and fast | at least 0 ns | 22.4, 23.9 ns | no corner | flow | logic, OpenROAD |
+| Hold slack, slow and fast | at least 0 ns | 0.53, 0.13 ns | no corner | flow | logic, OpenROAD |
 | Derate applied | at least 5 % | 5.0 % | no corner | flow | logic, OpenROAD |
 | Area of the stack with its gate capacitors | printed | 75,941 um2 | | layout | drawn |
-| Area of the replica | printed | 3,911 um2 | | layout | drawn |
+| Area of the replica | printed | 8,117 um2 | | layout | drawn |
 
-The binding rows hold at every locked corner with thin margins: 0.05 dB of output at ss_hot and
-37 mV of Vds at ff_cold. The plan's own margins (16.3 dBm, 1.9 V with the four shares within
+The calibration's own design runs (design review, release 0.5): over 300 mismatch samples at tt
+(`make cal300`) the calibrated Iq spreads 1.22 % (sigma over mean), 9.71 to 10.41 mA, against
+2.20 % before calibration and 2.86 % calibrated in release 0.4; over 100 samples at ff_hot
+(`make cal100_ff_hot`) 1.22 %, 9.69 to 10.32 mA, none outside 9 to 11 mA at either corner. Every
+trial's vb1 lies within 0.05 LSB of its settled value at the latch edge at the five locked corners
+(`cal_settle`), against 1.4 to 2.3 LSB with the feed closed at release 0.4's 1 MHz clock.
+
+The binding rows hold at every locked corner with thin margins: 0.21 dB of output at ss_hot and
+33 mV of Vds at ff_cold. The plan's own margins (16.3 dBm, 1.9 V with the four shares within
 10 %) are not reached. With the capacitor corner taken out of the sharing, ss_hot output still
 trades against stress at 3.6 V, and a stack that saturates at ss_hot swings about 3.8 V at its
 drain at 3.6 V, which is about 1.95 V a device even when shared perfectly (design review,
-release 0.4). They stand in `signoff/pending` as a project row.
+release 0.4). They stand in `signoff/pending` as a project row, with the replica's finger ratio
+at the slow corners.
 
 The model holds the stack at fixed codes in its own runs (a transient whose drive rises 20 dB in
 400 ns, then a code step and a supply step at 6 dBm, and a DC and AC sweep over the 64 codes) and
 never runs the calibration loop. Its output at 6 dBm and 10 mA is compared with the macro's own pa
-run at the same corner, calibration and logic included. The bench reports the IMD3 hump 0.10 dB
+run at the same corner, calibration and logic included. The bench reports the IMD3 hump 0.003 dB
 below -25 dBc, but that margin is the spacing of its drive grid, not the hump's height (design
-review, R27), and is mended in the next release. The flow takes sar_cal through the stock
+review, R27); the model's repair comes with release 0.9. The flow takes sar_cal through the stock
 OpenROAD flow on sky130hd at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries
-with a 5 % derate, and the highest clock at which setup still holds on its register paths at the
-slow corner is 262 MHz.
+with a 5 % derate at the 4 MHz calibration clock, and the highest clock at which setup still holds
+on its register paths at the slow corner is 67 MHz.
 
 Each drawn block also has its own configuration. `signoff run signoff/pa_stack.toml` runs the
 stack extracted at tt, ss_hot and ff_cold, and `signoff run signoff/replica.toml` runs the
 replica extracted at tt, ss_cold and ff_hot_low_core (figures in the datasheet). The stack's
 configuration also catches the planted layout fault (the Kelvin tap's via left out, caught by
-LVS). The macro's configuration catches the other three: a circuit fault (the latch inputs
-swapped, caught by the calibration row), the model's fault (vb2 written twice at the replica's
-instance, caught by the model's agreement row) and the logic fault (the search stopping a trial
-early, caught by the logic's testbench).
+LVS). The macro's configuration catches the other four: a circuit fault (the latch inputs
+swapped at the latch's instance, caught by the calibration row), the model's fault (vb2 written
+in place of vb1 at the copy switches' instance, caught by the model's agreement row) and two logic
+faults (the last search stopping a trial early, and the trial register with a synchronous reset
+of its own, caught by the logic's testbench).
 
 Outside CI, `make crossings` runs the macro and every block bench at 31 crossings of the
 specification's ranges, 16 of them with the resistor and capacitor corners apart; `make mismatch`
 runs the macro at tt into a 2:1 load at four phases; `make cal300` calibrates 300 mismatch
-samples at tt. The design review (doc/design_review.rst) gives the crossings table, the
+samples at tt and `make cal100_ff_hot` 100 at ff_hot; `make terms` measures each term of the
+calibration budget on its own. On the release 0.5 sources every bench of `make crossings`
+finished at all 31 cases and no row missed there (worst 16.21 dBm, 1.97 V, 9.76 to 10.31 mA, every
+trial within 0.048 LSB). The design review (doc/design_review.rst) gives the crossings table, the
 load-mismatch table, the comparison of gate capacitor candidates and the runs behind every fix.
 
 The macro holds no feedback amplifier and no self-biased block. The DAC's mirror runs from the
@@ -118,35 +138,40 @@ stability run applies.
 The images are made from the GDS by `make images` (layout/render.py).
 
 Magic's own netlist of the stack keeps its fingers apart (about 2,600 with the capacitor chains),
-and one pa run on the 1,100 of release 0.2 did not finish in 30 minutes, so the stack is signed
-off on an extraction of the project's own (layout/extract_pa_stack.tcl). It flattens the stack
-before merging the parallel fingers, so every p-well, deep n-well and the substrate keep their
-own nets, and `make layout` fails when any named node's capacitance differs from Magic's flat
-extraction (`signoff extract layout/magic_flat.toml pa_stack`) by more than 5 %. The build log
+and one pa run on the 1,100 of release 0.2 did not finish in 30 minutes, so the stack and the
+replica are signed off on an extraction of the project's own (layout/extract_merged.tcl). It
+flattens the cell before merging the parallel fingers, so every p-well, deep n-well and the
+substrate keep their own nets. Magic writes no sa and sb, so layout/stress.py reads each merged
+device's fingers from Magic's flat extraction and the GDS, checks that they form one contiguous
+run in one diffusion, and adds sa, sb and sd from the drawn geometry; it fails when M1 to M4 or a
+replica copy does not get them. `make layout` fails when any named node's capacitance differs
+from Magic's flat extraction (`signoff extract layout/magic_flat.toml CELL`) by more than 5 %. The build log
 prints the table (layout/node_caps.py). signoff refuses the kit's deep n-well diodes in the
 netlist, so layout/junctions.py sets each junction's capacitance to the kit's diode at its bias
 instead, with the drawn area and perimeter; the pending list keeps a 'tool:' row for it.
 
-CPU time of one ngspice run at tt on one thread, as `/usr/bin/time` gave it for the decks of the
-release 0.4 sign-off run, rerun alone while four other runs shared the machine, and for the
-model as its own bench prints it (cpu_s, the three ngspice runs it makes side by side, in the
-sign-off run behind the datasheet, four jobs at a time):
+CPU time of one ngspice run at tt on one thread, as `/usr/bin/time` gave it for the decks of CI's
+release 0.5 sign-off run, rerun while about twelve design runs shared the machine (so the figures
+lean high), and for the model as its own bench prints it (cpu_s, the three ngspice runs it makes
+side by side, in that CI run):
 
-| Bench | CPU time | Plan |
-|---|---|---|
-| model, drawn core (ramp, code sweep and the macro's pa run) | 672 s | 600 s |
-| pa, drawn core | 145 s | 120 s |
-| cal | 11 s | 20 s |
-| ripple | 185 s | 240 s |
-| kfactor | 35 s | 30 s |
+| Bench | CPU time | Release 0.4 | Plan |
+|---|---|---|---|
+| model, drawn core (ramp, code sweep and the macro's pa run) | 918.6 s | 672 s | 600 s |
+| pa, drawn core | 256 s | 145 s | 120 s |
+| cal | 47 s | 11 s | 20 s |
+| ripple | 365 s | 185 s | 240 s |
+| kfactor | 114 s | 35 s | 30 s |
 
-The drawn core with its capacitor chains and 1600 um M3 and M4 costs pa about 1.7 times the
-87 s of release 0.3. In CI, with the machine to itself, the model bench took 557.5 s.
+Every pa, cal, ripple and kfactor run now calibrates through six searches, 10.75 us at the 4 MHz
+clock after the reset's release, where release 0.4 searched once in 6 us at 1 MHz; the clock
+edges of the calibration set most of that part's cost.
 
-`.ci/run` took 22 minutes 13 s of wall time (73.7 CPU-minutes) on 8 cores in a fresh clone of the
-release 0.4 sources with an empty HOME, and ended in SIGNOFF PASS for all three configurations.
-Its run of the macro rebuilt the layouts and gave the figures above within 0.001 dB and 1 mV
-(error_db 0.0437 dB).
+`.ci/run` took 29 minutes 41 s of wall time on 8 cores in a fresh clone of the release 0.5
+sources (commit 01c2b52) with an empty HOME, and ended in SIGNOFF PASS for all three
+configurations. The macro's rows took 1,173 s and its four planted faults 460 s; the drawn
+blocks' configurations ran beside it on one core each (the stack's rows 987 s, the replica's
+128 s). The margin to 30 minutes is thin.
 
 ## Use
 
@@ -161,8 +186,8 @@ model and of the extraction's own steps (node comparison, junctions). `make data
 datasheet's plots from the last `signoff run` of the macro (build/signoff/napstak) into doc/img.
 `make layout` draws and extracts the stack and the replica, and `make images` renders them. The
 block benches run one at a time through `signoff sim benches/blocks/blocks.toml BENCH --corner
-CORNER`, and `make terms`, `make cal300`, `make crossings` and `make mismatch` make the design
-runs that the design review records.
+CORNER`, and `make terms`, `make cal300`, `make cal100_ff_hot`, `make crossings` and `make
+mismatch` make the design runs that the design review records.
 
 ## Tools
 
@@ -181,7 +206,7 @@ dropped a change").
 
 | Path | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit per block: pa_stack, bias_dac, gate_bias, replica, strongarm |
+| `cells/` | one SPICE subcircuit per block: pa_stack, bias_dac, gate_bias, replica, replica_select, latch_swap, strongarm |
 | `napstak.spice` | top netlist joining the cells and the co-simulated logic |
 | `rtl/` | calibration logic in SystemVerilog and its d_cosim shell |
 | `model/` | Python model of the amplifier, its block decks and its bench |
@@ -191,9 +216,9 @@ dropped a change").
 | `benches/board/` | input match, output network and bench sources |
 | `benches/blocks/` | block benches for design and the design review's tests |
 | `signoff/` | sign-off configurations of the macro and the two drawn blocks, the locked limits and the pending list |
-| `layout/` | Magic scripts of the drawn blocks, the stack's own extraction with its node comparison and junction step, and the image renderer |
+| `layout/` | Magic scripts of the drawn blocks, the merged extraction with its stress step, node comparison and junction step, and the image renderer |
 | `tests/faults/` | planted faults, each a patch that signoff applies to a copy |
 | `tests/model/` | tests of the model's fit, two-tone and simulator outputs |
-| `tests/layout/` | tests of the extraction's node comparison and junction step |
+| `tests/layout/` | tests of the extraction's stress step, node comparison and junction step |
 | `tests/cases/` | small netlists those tests read |
 | `doc/` | datasheet and its plot script, design review, design failures, attempts and images |
