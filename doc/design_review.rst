@@ -1830,9 +1830,9 @@ ff_cold; the 250 kHz clock settles within a quarter LSB at both corners
 (0.17 LSB at ff_cold) but makes the calibration 172 us long, against 10.75 us
 with the switch, in every calibrating run. Its cost is one more period after done, when g1 follows the
 final setting into the DC block through the switch and the feed (V1); the pa
-bench starts RF 3.2 us after done. At the locked corners the worst trial is
-0.017 (ss_hot), 0.046 (ss_cold), 0.018 (ff_cold) and 0.020 LSB (ff_hot); the
-tt figure is in the crossings table. The output at ss_hot is 16.21 dBm (``pa``,
+bench starts RF 3.1 us after done. At the locked corners the worst trial is
+0.017 (ss_hot), 0.046 (ss_cold), 0.018 (ff_cold) and 0.020 LSB (ff_hot), and
+0.010 LSB at tt. The output at ss_hot is 16.21 dBm (``pa``,
 release 0.5 sources), against 16.05 dBm in release 0.4; the stack's rows now
 carry their stress parameters, with which each finger of M1 to M4 carries
 about 10 % more current at a given bias than without them.
