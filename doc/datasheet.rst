@@ -376,9 +376,9 @@ to bulk, in inversion and within the thin oxide's 2.0 V. The stack's rows now
 carry their drawn sa, sb and sd, which give every finger about 10 % more
 current at a given bias than the netlists of release 0.4; the calibration
 sets the bias, so the peaks moved by at most 0.02 V. In release 0.4 the
-worst peaks came in the first 12 ns of RF and the waveforms were read at
-ss_hot and ff_cold (design review, release 0.4); they were not read again for
-this release. At a 2:1 load mismatch at tt the worst device reached 1.93 V
+worst peaks came in the first 12 ns of RF, and they still do: at ff_cold M3
+reaches 1.97 V there and 1.90 V in the last 20 periods (waveforms read at
+ss_hot and ff_cold, design review, release 0.5). At a 2:1 load mismatch at tt the worst device reached 1.93 V
 (M4, 40 + j30 ohm, ``make mismatch`` on the release 0.4 sources; not rerun).
 
 .. image:: img/stress_ff_cold.png

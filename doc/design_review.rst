@@ -2217,3 +2217,40 @@ resistor corners at both temperature ends) the 10 mA point lies between codes
 0.529 LSB, a 16-LSB DAC step settles within 0.001 LSB, and the latch trips at
 0.50 to 0.52 mV and decides within 7.5 ns. No case missed a row, so none was
 added as a corner of the sign-off configuration.
+
+Waveforms read
+--------------
+
+The ``pa`` decks of CI's run of commit 01c2b52 at ss_hot and ff_cold were run
+again with the drain, the stack's inner nodes, the gates, vb1, the feed and
+vb2 written out (build/waves, outside CI), and read over the whole run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Vds M1 / M2 / M3 / M4, run-wide (V)
+     - Same, last 20 periods (V)
+     - Worst abs(Vgd) (V)
+     - d4 peak, last 20 periods
+     - g1 against vb1, 1 / 2 / 3 us after done
+   * - ss_hot
+     - 1.47 / 1.42 / 1.34 / 1.54
+     - 1.47 / 1.42 / 1.31 / 1.51
+     - 1.50 (M1)
+     - 5.30 V
+     - -1.2 / -0.13 / -0.01 mV
+   * - ff_cold
+     - 1.87 / 1.85 / 1.97 / 1.90
+     - 1.87 / 1.85 / 1.90 / 1.84
+     - 1.78 (M1)
+     - 7.17 V (1.99 vpa)
+     - 4.3 / 0.69 / 0.11 mV
+
+As in release 0.4, M3 and M4 take their run-wide peaks in the first 12 ns of
+RF (R38), and M1 and M2 in settled operation. With the feed closed again after
+done, g1 follows the final vb1 within a quarter LSB (about 1.2 mV) by 2 us at
+both corners, and within 0.12 mV when the RF starts. Under RF vb1 carries 93
+to 100 mV peak to peak from the gate feed and the feed node 97 to 183 mV; vb2
+moves 5 mV up at ss_hot and 13 mV down at ff_cold against its value before the
+RF.
