@@ -2247,8 +2247,8 @@ vb2 written out (build/waves, outside CI), and read over the whole run.
      - 7.17 V (1.99 vpa)
      - 4.3 / 0.69 / 0.11 mV
 
-As in release 0.4, M3 and M4 take their run-wide peaks in the first 12 ns of
-RF (R38), and M1 and M2 in settled operation. With the feed closed again after
+As in release 0.4, M4 at both corners and M3 at ff_cold take their run-wide
+peaks in the first 12 ns of RF (R38), and M1 and M2 in settled operation. With the feed closed again after
 done, g1 follows the final vb1 within a quarter LSB (about 1.2 mV) by 2 us at
 both corners, and within 0.12 mV when the RF starts. Under RF vb1 carries 93
 to 100 mV peak to peak from the gate feed and the feed node 97 to 183 mV; vb2
