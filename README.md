@@ -171,7 +171,9 @@ edges of the calibration set most of that part's cost.
 sources (commit 01c2b52) with an empty HOME, and ended in SIGNOFF PASS for all three
 configurations. The macro's rows took 1,173 s and its four planted faults 460 s; the drawn
 blocks' configurations ran beside it on one core each (the stack's rows 987 s, the replica's
-128 s). The margin to 30 minutes is thin.
+128 s). A second `.ci/run` in another fresh clone, of commit ccbe32f (the same circuits, with
+two block benches mended and these documents), took 25 minutes 52 s and also ended in SIGNOFF
+PASS for all three (macro rows 932 s, faults 474 s). The margin to 30 minutes is thin.
 
 ## Use
 
