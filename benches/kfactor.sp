@@ -21,10 +21,10 @@ vport2 port2 0 dc 0 ac 1 portnum 2 z0 50
 set num_threads=1
 save v(vcore) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xtop.half)
 + v(xtop.quarter)
-tran 5n 14u
+tran 5n 16.01u
 
-meas tran core_v find v(vcore) at=14u
-meas tran done_v find v(done) at=14u
+meas tran core_v find v(vcore) at=16u
+meas tran done_v find v(done) at=16u
 if done_v lt core_v/2
   echo "calibration did not finish"
   quit
@@ -32,7 +32,7 @@ end
 let code = 0
 let weight = 32
 foreach index 5 4 3 2 1 0
-  meas tran level find v(code$index) at=14u
+  meas tran level find v(code$index) at=16u
   let high = level gt core_v/2
   let code = code + weight*high
   let drive = high*core_v
@@ -40,7 +40,7 @@ foreach index 5 4 3 2 1 0
   let weight = weight/2
 end
 foreach cell half quarter
-  meas tran level find v(xtop.$cell) at=14u
+  meas tran level find v(xtop.$cell) at=16u
   let high = level gt core_v/2
   let code = code + weight*high
   let drive = high*core_v

@@ -1,6 +1,6 @@
 napstak into a 2:1 load mismatch at one phase, calibration then RF at fin
 
-.param fin=2.45e9 rf_amplitude=1.262 rf_start=16.2u phase=0
+.param fin=2.45e9 rf_amplitude=1.262 rf_start=18.2u phase=0
 
 * MISMATCHED LOAD
 * Reflection 1/3 at the given phase (degrees) against 50 ohm, made at fin by
@@ -20,9 +20,12 @@ napstak into a 2:1 load mismatch at one phase, calibration then RF at fin
 .include $ROOT/cells/gate_bias.spice
 .include $ROOT/cells/bias_dac.spice
 .include $ROOT/cells/replica.spice
+.include $ROOT/cells/replica_select.spice
+.include $ROOT/cells/latch_swap.spice
+.include $ROOT/cells/clock_gate.spice
 .include $ROOT/cells/strongarm.spice
 
-xtop rf_in rf_out vpa vcore 0 iref ibias clk rst_n done code5 code4 code3 code2 code1 code0 napstak
+xtop rf_in rf_out vpa vcore 0 iref ibias clk rst_n en done code5 code4 code3 code2 code1 code0 napstak
 xrf rf_src 0 rf_source amplitude={rf_amplitude} fin={fin} start={rf_start}
 xmatch rf_src rf_in input_match
 vchoke vpa choke_feed 0
@@ -31,8 +34,8 @@ vload load load_r_top 0
 rload load_r_top load_l {load_r}
 lload load_l load_c 2n
 cload load_c 0 {load_c}
-xcontrol clk rst_n control
-xcurrents iref ibias bias_currents
+xcontrol clk rst_n en control
+xcurrents iref ibias en bias_currents
 vvpa vpa 0 {vdd}
 vvcore vcore 0 {vcore}
 vfin fin_value 0 {fin}
@@ -45,11 +48,11 @@ set num_threads=1
 save v(load) i(vload) i(vchoke) v(vpa) v(fin_value) v(rf_start_value) v(done) v(vcore)
 + v(xtop.xanalog.xstack.g1) v(xtop.xanalog.xstack.g2) v(xtop.xanalog.xstack.g3) v(xtop.xanalog.xstack.g4)
 + v(xtop.xanalog.xstack.n1) v(xtop.xanalog.xstack.n2) v(xtop.xanalog.xstack.n3) v(xtop.xanalog.xstack.d4)
-tran 5n 16.45u
+tran 5n 18.451u
 
 meas tran f0 find v(fin_value) at=1u
 meas tran t_rf find v(rf_start_value) at=1u
-let t_end = 16.45e-6
+let t_end = 18.45e-6
 let t_mid = t_end - 20/f0
 
 * POWER INTO THE LOAD

@@ -1,6 +1,6 @@
 napstak calibration, then RF at fin
 
-.param fin=2.45e9 rf_amplitude=1.262 rf_start=16.2u
+.param fin=2.45e9 rf_amplitude=1.262 rf_start=18.2u
 .include $ROOT/benches/board/testbed.spice
 vvpa vpa 0 {vdd}
 vvcore vcore 0 {vcore}
@@ -29,14 +29,14 @@ save v(load) i(vchoke) v(vpa) i(vvpa) v(vcore) i(vvcore) v(fin_value) v(rf_start
 + v(xtop.xanalog.xstack.pw1) v(xtop.xanalog.xstack.dnw1) v(xtop.xanalog.xstack.dnw2) v(xtop.xanalog.xstack.dnw3) v(xtop.xanalog.xstack.dnw4)
 + v(xtop.xanalog.xstack.c2_b) v(xtop.xanalog.xstack.c3_1) v(xtop.xanalog.xstack.c3_2) v(xtop.xanalog.xstack.c3_3) v(xtop.xanalog.xstack.c3_b)
 + v(xtop.xanalog.xstack.c4_1) v(xtop.xanalog.xstack.c4_2) v(xtop.xanalog.xstack.c4_3) v(xtop.xanalog.xstack.c4_4) v(xtop.xanalog.xstack.c4_5) v(xtop.xanalog.xstack.c4_b)
-tran 5n 16.45u
+tran 5n 18.451u
 
 * WINDOWS
 * The last 20 whole periods are reported. The settling figure compares them
 * with a window 100 ns earlier, so a drift as slow as the gate feeds shows.
 meas tran f0 find v(fin_value) at=1u
 meas tran t_rf find v(rf_start_value) at=1u
-let t_end = 16.45e-6
+let t_end = 18.45e-6
 let window = 20/f0
 let t_mid = t_end - window
 let t_early_end = t_end - 100e-9

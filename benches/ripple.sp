@@ -1,6 +1,6 @@
 napstak output spur from 40 MHz ripple on the pad supply
 
-.param fin=2.45e9 rf_amplitude=1.262 rf_start=16.1u
+.param fin=2.45e9 rf_amplitude=1.262 rf_start=18.1u
 .include $ROOT/benches/board/testbed.spice
 vvpa vpa 0 sin({vdd} 20m 40e6)
 vvcore vcore 0 {vcore}
@@ -10,12 +10,12 @@ rtick tick 0 1k
 .control
 set num_threads=1
 save v(load) v(fin_value) v(done) v(vcore)
-tran 5n 16.45u
+tran 5n 18.451u
 
 * WINDOW
 * 100 ns holds whole periods of the carrier, both sidebands and the ripple.
 meas tran f0 find v(fin_value) at=1u
-let t_end = 16.45e-6
+let t_end = 18.45e-6
 let t_begin = t_end - 100e-9
 
 * SIDEBANDS AGAINST THE CARRIER

@@ -1,4 +1,4 @@
-.subckt bias_dac vcore vss ibias d0 d1 d2 d3 d4 d5 half quarter isolate vb1 feed
+.subckt bias_dac vcore vss ibias d0 d1 d2 d3 d4 d5 half quarter isolate en vb1 feed
 
 * MIRROR
 * Junction areas and perimeters are first estimates, 0.29 w and 2 (w + 0.58 nf).
@@ -24,6 +24,8 @@ XIquartern quarter_n quarter vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.
 XIquarterp quarter_n quarter vcore vcore sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.76 ps=3.76   $ twice the nfet
 XIisolaten isolate_n isolate vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=2.46 ps=2.46   $ minimum logic inverter
 XIisolatep isolate_n isolate vcore vcore sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.76 ps=3.76   $ twice the nfet
+XIenn sleep en vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=2.46 ps=2.46   $ minimum logic inverter
+XIenp sleep en vcore vcore sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.76 ps=3.76   $ twice the nfet
 
 * BINARY CELLS
 * Each cell steers its current to vb1 or to vss, so the sources never turn off and the mirror gate is not kicked by a code change.
@@ -79,4 +81,16 @@ C_vb1 vb1 vss 100f   $ wire estimate
 XFN vb1 isolate_n feed vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ a few hundred ohm at ss_cold, small against the 2.6 kohm feed
 XFP vb1 isolate feed vcore sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ the low-threshold pfet's least L
 C_feed feed vss 20f   $ wire estimate
+
+* STANDBY
+* With en low the gate line is held at vcore, so every cell is off whatever
+* ibias does, and vb1 and the feed are pulled to vss. The feed has its own
+* pull-down because the feed switch may be open if the clock stopped during a
+* search; the stack's gate then discharges through the 2.6 kohm feed. The
+* line is not held at its working voltage through standby, since its charge
+* would leak away over a long standby and the wake would then depend on how
+* long the standby lasted. From vcore, ibias brings it back in about 0.5 us.
+XPU ibias en vcore vcore sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ holds the line against an ibias left on
+XPDV vb1 sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long, so it leaks little from vb1 while off
+XPDF feed sleep vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about 1 kohm, small against the 2.6 kohm feed
 .ends

@@ -437,3 +437,67 @@ low resistors and high capacitors) it reached the bias exactly before the
 fifth step, the next step divided by zero, and signoff voided both runs
 although their figures printed (``make crossings``, build/crossings_blocks).
 The slope is now updated only from a step that moved the bias.
+
+A standby divider that moved the taps
+-------------------------------------
+The first standby cut opened the gate bias divider at its foot with a 5 V
+nfet and left a 3.3 times longer divider with the same taps in parallel. In
+standby at tt vb2 rose from 1.75 V to 2.13 V and vpa drew 23.7 uA
+(``standby``, first version). With the foot open, the current of both upper
+strings flows through the standby divider's lower segments alone, so the taps
+climb. The main divider would have to open at both ends, which needs a 5 V
+pfet and a level shifter at vpa. The divider is now one string, 3.3 times its
+former resistance (496 kohm), never switched.
+
+A DAC mirror that held its charge for too short a time
+------------------------------------------------------
+With the DAC's gate line pulled to vcore in standby, the stack current came
+back 0.45 us after en rose, the time ibias needs to pull the 10 pF line down
+(``standby`` at tt, first version). Two ways of holding the line at its
+working voltage instead were tried. A header pfet that cut the cells'
+sources let the held line follow them down to -0.58 V, which forward-biases
+the switch junction at the line. Cutting the cells on their drain side kept
+the line still, but the fresh review of the changed plan computed that its
+charge leaks away through the open switch (the unit current 28 % low after
+100 ms at ff, 85 C), so a wake after a long standby would be as slow as from
+vcore and slower than the benches, which hold standby for 2 us, could show.
+The line is pulled to vcore again, so every wake starts from the same state
+and the bench sees the slowest one: the stack current is within 2 % 1.45 to
+1.84 us after en rises at the five corners (``standby``).
+
+A DC block that slowed the wake
+-------------------------------
+After a standby the DAC (about 100 uA) must put about 0.8 V back on the
+board's DC block through the gate feed. With 100 pF the stack current took
+3.2 us to come within 2 % at tt (``standby``). The DC block is now 33 pF.
+With the DAC restarting from vcore the current is within 2 % 1.45 to 1.84 us
+after en rises at the five corners (``standby``). It costs about 0.06 dB of
+output at ss_hot on the stack's block bench (``pa_stack_rf``, 16.34 to
+16.29 dBm) and 0.10 dB in the macro (``pa``, 16.21 to 16.11 dBm, together
+with the divider and hold changes).
+
+A standby operating point that was not one
+------------------------------------------
+The standby bench read M1's drain at 1.57 V at tt and 5 mV higher a
+microsecond later, against 1.76 V from a converged operating point. The DAC's
+held and cut nodes have no DC path, the operating point fell over to
+ngspice's transient one, and that left the stack's floating drains where its
+ramp did. The standby benches now set a 1e15 ohm shunt on every node, which
+lets the operating point converge and carries femtoamps.
+
+An en fall that reached the search registers unsynchronised
+-----------------------------------------------------------
+The en synchroniser is cleared asynchronously so that an en low is kept while
+the clock is stopped. Its output first fed the search registers directly, so
+an en fall within a setup time of the edge that raises done could let some
+registers take the abandon path and others the final step, and done would
+stay high over a mixed setting. One more flop, sampled on the falling edge,
+now feeds every search register (``logic``, 987 cases).
+
+Simulations that crashed when the logic library was replaced
+------------------------------------------------------------
+Copying a rebuilt sar_cal_cosim.so over the one that running ngspice
+processes had loaded crashed all of them (exit codes -11 and -7, ``standby``
+and ``wake`` design runs). The Makefile moves the new library into place,
+which keeps the old file alive for running processes; copies by hand do the
+same now.

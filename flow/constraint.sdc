@@ -11,7 +11,7 @@ set_timing_derate -early -cell_delay -net_delay 0.95
 set_timing_derate -late -cell_delay -net_delay 1.05
 
 # BOUNDARY
-# The bench drives clk and rst_n with 200 ps edges, and comp is given the same.
+# The bench drives clk, rst_n and en with 200 ps edges, and comp is given the same.
 set_input_transition 0.2 [all_inputs]
 set_load 0.01 [all_outputs]
 
@@ -22,9 +22,13 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock clk -max 62.5 [get_ports comp]
 set_input_delay -clock clk -min 0 [get_ports comp]
 
-# The bench releases rst_n mid-way through a high phase, 62.5 ns after the
-# rise, so recovery and removal are timed against the falls either side.
-set_input_delay -clock clk 62.5 [get_ports rst_n]
+# The bench releases rst_n and en mid-way through a high phase, 62.5 ns after
+# the rise, so recovery and removal are timed against the falls either side.
+# en's fall also reaches the data input of enable_ok through the clear of its
+# synchroniser. The timer leaves clear arcs out, so that path goes untimed;
+# enable_ok samples it as a synchroniser flop would, and the search registers
+# see only enable_ok.
+set_input_delay -clock clk 62.5 [get_ports {rst_n en}]
 
 # OUTPUTS
 # code, half and quarter set the bias DAC, and select, swap and isolate set

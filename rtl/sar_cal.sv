@@ -2,6 +2,7 @@
 module sar_cal (
   input  logic       clk,
   input  logic       rst_n,
+  input  logic       en,        // standby when low, asynchronous to clk
   input  logic       comp,      // replica current above iref, with swap low
   output logic [5:0] code,
   output logic       half,
@@ -12,13 +13,19 @@ module sar_cal (
   output logic       done
 );
 
-  localparam int HoldCycles = 4;
+  // Twelve falling edges, 3 us at 4 MHz, let the bias DAC restart from standby
+  // and vb1 settle before the first trial.
+  localparam int HoldCycles = 12;
 
   logic [1:0] release_sync;
-  logic [2:0] hold;             // falling edges since the synchronised release
+  logic [1:0] enable_sync;
+  logic       enable_ok;        // enable_sync[1] as of the last fall
+  logic [3:0] hold;             // falling edges with both synchronisers released
   logic [5:0] trial;            // one-hot bit under test, zero before the first search
   logic [8:0] sum;              // resolved codes of the finished searches
 
+  logic       awake;
+  logic       abandon;
   logic       searching;
   logic       decision;
   logic [5:0] stepped;
@@ -35,19 +42,39 @@ module sar_cal (
     else        release_sync <= {release_sync[0], 1'b1};
   end
 
-  // HOLD AFTER RELEASE
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n)                                          hold <= 3'd0;
-    else if (release_sync[1] && hold != 3'(HoldCycles)) hold <= hold + 3'd1;
+  // ENABLE SYNCHRONISER
+  always_ff @(negedge clk or negedge en) begin
+    if (!en) enable_sync <= 2'b00;
+    else     enable_sync <= {enable_sync[0], 1'b1};
   end
 
-  assign searching = release_sync[1] && hold == 3'(HoldCycles) && !done;
+  // The search registers read enable_ok rather than enable_sync[1], which en's
+  // fall clears at any time, so that all of them see one value per fall. It
+  // needs no reset, as release_sync holds them for two falls after a release.
+  always_ff @(negedge clk) enable_ok <= enable_sync[1];
+
+  assign awake = release_sync[1] && enable_ok;
+
+  // HOLD AFTER RELEASE
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)                      hold <= 4'd0;
+    else if (!awake)                 hold <= 4'd0;
+    else if (hold != 4'(HoldCycles)) hold <= hold + 4'd1;
+  end
+
+  // STANDBY
+  // The replica carries no current in standby, so a search still running is
+  // dropped at the second fall after en falls, while one that finishes at the
+  // first fall is kept.
+  assign abandon   = !enable_ok && !done;
+  assign searching = awake && hold == 4'(HoldCycles) && !done;
 
   // TRIAL BIT
   // The trial bit runs from bit 5 to bit 0 and wraps straight to bit 5 for the
-  // next search. Zero marks that no search has started since reset.
+  // next search. Zero marks that no search has started since reset or standby.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n)         trial <= 6'd0;
+    else if (abandon)   trial <= 6'd0;
     else if (searching) trial <= trial == 6'd0 ? 6'b100000 : {trial[0], trial[5:1]};
   end
 
@@ -71,6 +98,14 @@ module sar_cal (
       swap    <= 1'b0;
       isolate <= 1'b0;
       done    <= 1'b0;
+      sum     <= 9'd0;
+    end else if (abandon) begin
+      code    <= 6'd32;
+      half    <= 1'b1;
+      quarter <= 1'b0;
+      select  <= 6'b000001;
+      swap    <= 1'b0;
+      isolate <= 1'b0;
       sum     <= 9'd0;
     end else if (searching) begin
       if (trial == 6'd0) begin

@@ -1,6 +1,6 @@
 // Single-vector shell of sar_cal for ngspice's d_cosim.
 module sar_cal_cosim (
-  input  logic [2:0]  pins_in,    // clk rst_n comp
+  input  logic [3:0]  pins_in,    // clk rst_n en comp
   output logic [16:0] pins_out    // code[5:0] half quarter select[5:0] swap isolate done
 );
 
@@ -9,8 +9,9 @@ module sar_cal_cosim (
   logic        clock_seen;
 
   sar_cal core (
-    .clk     (pins_in[2]),
-    .rst_n   (pins_in[1]),
+    .clk     (pins_in[3]),
+    .rst_n   (pins_in[2]),
+    .en      (pins_in[1]),
     .comp    (pins_in[0]),
     .code    (core_out[16:11]),
     .half    (core_out[10]),
@@ -27,8 +28,8 @@ module sar_cal_cosim (
   // shell drives every pin high, then low from the first reset edge, and hands
   // the pins to the logic at the next rising clock edge, so each pin's memory
   // holds a real value before the logic drives it. Both flags start at zero.
-  always_ff @(negedge pins_in[1]) reset_seen <= 1'b1;
-  always_ff @(posedge pins_in[2]) if (reset_seen) clock_seen <= 1'b1;
+  always_ff @(negedge pins_in[2]) reset_seen <= 1'b1;
+  always_ff @(posedge pins_in[3]) if (reset_seen) clock_seen <= 1'b1;
 
   assign pins_out = clock_seen ? core_out : (reset_seen ? 17'h00000 : 17'h1ffff);
 

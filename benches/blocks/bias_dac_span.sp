@@ -24,7 +24,7 @@ rd5 d5s d5 1k
 rhalf halfs half 1k
 rquarter quarters quarter 1k
 
-xdac vcore 0 ibias d0 d1 d2 d3 d4 d5 half quarter 0 vb1 feed bias_dac
+xdac vcore 0 ibias d0 d1 d2 d3 d4 d5 half quarter 0 vcore vb1 feed bias_dac
 
 * MAIN GATE STAND-IN
 xrfeed feed g1 0 sky130_fd_pr__res_high_po w=1 l=15

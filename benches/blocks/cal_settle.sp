@@ -16,13 +16,13 @@ vvcore vcore 0 {vcore}
 * feed, so the stack is left out; its Kelvin strap stays. Code n of copy k is
 * held from sweep_start + (64 (k - 1) + n) dwell on, and bit edges are eased
 * over 2 ns by the RC at each input.
-xdac_s vcore 0 ibias_s d0_s d1_s d2_s d3_s d4_s d5_s 0 0 vcore vb1_s feed_s bias_dac
+xdac_s vcore 0 ibias_s d0_s d1_s d2_s d3_s d4_s d5_s 0 0 vcore vcore vb1_s feed_s bias_dac
 xgates_s vpa 0 vb2_s vb3_s vb4_s vc2_s vc3_s vc4_s gate_bias
 xselect_s vcore 0 vb1_s sel1_s sel2_s sel3_s sel4_s sel5_s sel6_s gr1_s gr2_s gr3_s gr4_s gr5_s gr6_s
 + replica_select
 xreplica_s vcore vpa 0 gr1_s gr2_s gr3_s gr4_s gr5_s gr6_s vb2_s iref_s sense_s ref_s sense_tap_s replica
 rtap_s sense_tap_s 0 sky130_fd_pr__res_generic_m4 w=1 l=6   $ the stack's Kelvin strap
-xcurrents_s iref_s ibias_s bias_currents
+xcurrents_s iref_s ibias_s vcore bias_currents
 
 .param sweep_start=0.2u dwell=50n
 .func step_index() {floor(max(time - sweep_start, 0)/dwell)}
@@ -59,9 +59,9 @@ xe10 sel5_r sel5_s easing
 xe11 sel6_r sel6_s easing
 
 * RUN LENGTH
-* The sweep takes 384 dwells; done comes 50.5 clock periods after 0.5 us.
+* The sweep takes 384 dwells; done comes 58.5 clock periods after 0.5 us.
 vperiod period_value 0 {clock_period}
-.param stop_time={max(sweep_start + 384*dwell + 0.1u, 0.5u + 52*clock_period)}
+.param stop_time={max(sweep_start + 384*dwell + 0.1u, 0.5u + 60*clock_period)}
 .tran 5n {stop_time}
 
 .control
@@ -70,7 +70,7 @@ save v(period_value) v(vb1_s) v(sense_s) v(ref_s) v(vcore) v(done) v(xtop.xanalo
 + v(code2) v(code1) v(code0) v(xtop.half) v(xtop.quarter)
 run
 meas tran period find v(period_value) at=1u
-let t_done = 0.5e-6 + 51*period
+let t_done = 0.5e-6 + 59*period
 meas tran core_v find v(vcore) at=$&t_done
 meas tran done_v find v(done) at=$&t_done
 if done_v lt core_v/2
@@ -79,12 +79,12 @@ if done_v lt core_v/2
 end
 
 * TRIALS
-* The first trial is set on the falling edge 14.5 periods after 0.5 us and the
+* The first trial is set on the falling edge 22.5 periods after 0.5 us and the
 * latch fires on each following rising edge; vb1 is taken 1 ns before it.
 let trial_vb1 = vector(36)
 let trial_code = vector(36)
 let trial = 0
-let edge = 0.5e-6 + 15*period - 1e-9
+let edge = 0.5e-6 + 23*period - 1e-9
 while trial lt 36
   meas tran level_vb1 find v(xtop.xanalog.vb1) at=$&edge
   let trial_vb1[trial] = level_vb1

@@ -23,6 +23,6 @@ LTR d e 2n
 RTR e f 2.05 $ Q = 15 at 2.45 GHz
 CTR f 0 0.5p
 
-CB d g1side 100p $ DC block at the rf_in pin, so RSH and the trap draw no bias current
+CB d g1side 33p $ DC block at the rf_in pin, so RSH and the trap draw no bias current; small, so the gate recharges in about 1 us after standby
 
 .ends
