@@ -9,13 +9,13 @@ vvcore vcore 0 {vcore}
 set num_threads=1
 save i(vchoke) v(vcore) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xtop.half)
 + v(xtop.quarter)
-tran 5n 19.51u
+tran 5n 17.51u
 
 * DONE
 * Six searches of six trials end on the 51st falling edge after the release
 * (15.1 us); the feed then closes and the gate settles into the DC block.
-meas tran core_v find v(vcore) at=19.5u
-meas tran done_v find v(done) at=19.5u
+meas tran core_v find v(vcore) at=17.5u
+meas tran done_v find v(done) at=17.5u
 if done_v lt core_v/2
   echo "calibration did not finish"
   quit
@@ -30,7 +30,7 @@ end
 * The choke current at DC is the stack's own current, which leaves through
 * M1's source; nothing else in the stack conducts at DC.
 meas tran iq_precal avg i(vchoke) from=2.0u to=2.5u
-meas tran iq avg i(vchoke) from=19u to=19.5u
+meas tran iq avg i(vchoke) from=17u to=17.5u
 
 * FINAL CODE
 * In LSB: the six-bit code, the half cell and the quarter cell.
@@ -38,7 +38,7 @@ let bits = 0
 let weight = 32
 foreach bit code5 code4 code3 code2 code1 code0 xtop.half xtop.quarter
   let level = -1
-  meas tran level find v($bit) at=19.5u
+  meas tran level find v($bit) at=17.5u
   if level lt 0
     echo "the final code could not be read"
     quit

@@ -8,6 +8,11 @@ napstak small-signal stability and input match at the calibrated bias
 vvpa vpa 0 {vdd}
 vvcore vcore 0 {vcore}
 
+* The AC analyses solve the calibrated macro's operating point, which without
+* a DC path at every node falls back to a slow transient one. 1e15 ohm to
+* ground on every node gives that path and carries femtoamps.
+.option rshunt=1e15
+
 * ANALOG COPY AT A FIXED CODE
 .include $ROOT/benches/board/fixed_code_copy.spice
 
