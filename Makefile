@@ -131,8 +131,8 @@ pytest:
 # The drawn blocks' configurations run beside the macro's, one core each, so
 # their single-threaded DRC, LVS and extraction overlap the macro's runs. Each
 # writes only its own build/signoff folder; their logs are shown at the end.
-# The replica's finishes within minutes and the stack's runs one ngspice at
-# a time, so the macro takes eight workers.
+# The replica's finishes within minutes, so the macro takes seven workers;
+# more runs at once than cores slowed every run here.
 BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 signoff: $(COSIM) $(LAYOUTS) $(NETLISTS)
 	@mkdir -p build/logs; status=0; pids=""; \
@@ -140,7 +140,7 @@ signoff: $(COSIM) $(LAYOUTS) $(NETLISTS)
 	  name=$$(basename $$config .toml); \
 	  $(SIGNOFF) run $$config -j 1 > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	$(SIGNOFF) run $(CONFIG) -j 8 || status=1; \
+	$(SIGNOFF) run $(CONFIG) -j 7 || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(BLOCK_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	cat signoff/pending; \

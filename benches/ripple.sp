@@ -1,6 +1,6 @@
 napstak output spur from 40 MHz ripple on the pad supply
 
-.param fin=2.45e9 rf_amplitude=1.262 rf_start=18.1u
+.param fin=2.45e9 rf_amplitude=1.262 rf_start=18.2u
 .include $ROOT/benches/board/testbed.spice
 vvpa vpa 0 sin({vdd} 20m 40e6)
 vvcore vcore 0 {vcore}
@@ -14,6 +14,8 @@ tran 5n 18.451u
 
 * WINDOW
 * 100 ns holds whole periods of the carrier, both sidebands and the ripple.
+* It starts 150 ns into the drive, where the output has settled within
+* 0.05 dB (the pa bench's settling row), which leaves the spur unchanged.
 meas tran f0 find v(fin_value) at=1u
 let t_end = 18.45e-6
 let t_begin = t_end - 100e-9

@@ -14,8 +14,10 @@ At start-up the macro calibrates its own quiescent current. Six 1:50 replicas
 of the two lower devices, a StrongARM latch and a 6-bit successive-approximation
 search, run once on each replica, set the bottom-gate bias through a current
 DAC to the mean of the six codes, so the stack idles at 10 mA at any corner.
-The calibration takes 43 cycles of the 4 MHz clock after the reset is released
-and then holds its setting until the next reset.
+The calibration takes 51 cycles of the 4 MHz clock after the reset is released
+and then holds its setting until the next reset, through any number of
+standbys. With en low the macro draws about 7 uA from vpa and well under 1 uA
+from vcore, and it comes back at its held setting within 2 us of en rising.
 
 Ports
 -----
@@ -54,6 +56,9 @@ Ports
    * - rst_n
      - input
      - Active low; the search starts when it rises
+   * - en
+     - input
+     - Standby when low, core domain, asynchronous to clk
    * - done
      - output
      - High when the code is final
@@ -116,11 +121,11 @@ Operating conditions
 
 The input match and the output network are board parts, modelled as lumped
 networks with inductor Q of 15 and 30 (benches/board). The input match holds a
-383 ohm shunt at the gate side of its DC block and a trap at 4.9 GHz, which
-give S11 of -13.7 dB or better from 2.2 to 2.7 GHz at every corner (release
-0.4). The macro must see no RF while it calibrates, and the RF may start 3 us
-after done rises, when the bottom gate has followed the final setting into
-the match's DC block.
+383 ohm shunt at the gate side of its 33 pF DC block and a trap at 4.9 GHz,
+which give S11 of @S11@ dB or better from 2.2 to 2.7 GHz at every corner. The
+macro must see no RF while it calibrates, and the RF may start 3 us after done
+rises, when the bottom gate has followed the final setting into the match's
+DC block. A larger DC block slows the wake (100 pF: 3.2 us at tt).
 
 Electrical characteristics
 --------------------------
@@ -324,7 +329,8 @@ Calibration
 While rst_n is low the code is 32 with the half-LSB cell on, the first replica
 is selected, and the stack sees no RF. rst_n is asserted asynchronously and
 its release is taken through two flops on the falling clock edge; the logic
-then holds the reset setting for four more falling edges. Six searches follow,
+then holds the reset setting for twelve more falling edges, 3 us at 4 MHz, in
+which the DAC comes up from standby. Six searches follow,
 one on each replica, each of six trials on the falling clock edges, MSB first,
 with the half and quarter cells off. During the searches a switch cuts the DAC
 from the stack's gate feed, so each trial settles on the DAC's own small load
@@ -347,11 +353,14 @@ Iq at tt.
    * - Reset synchroniser
      - 0 and 1
    * - Hold at the reset setting
-     - 2 to 5
+     - 2 to 13
    * - Search of replica k (k = 1 to 6)
-     - 6k to 6k + 5
+     - 6k + 8 to 6k + 13
    * - Setting applied, done high
-     - 42
+     - 50
+
+When en is released after rst_n (a reset during standby), every step comes
+one edge later, counted from the first falling edge that sees en high.
 
 .. image:: img/calibration_trace.png
 
@@ -360,11 +369,54 @@ below code 0 to above code 63 for six replicas with four latch offsets, resets
 held and pulsed at every edge, releases swept across a falling edge, a clock
 stopped after every trial), a reset test in Icarus with every input unknown
 until reset, also with the clock started after the release, and the stock
-OpenROAD flow on sky130hd. In the same sign-off run the flow gives no
-routing or DRC violation, setup slack 22.4 ns (slow) and 23.9 ns (fast) of the
-250 ns period with the port budgets, hold slack 0.53 ns (slow) and 0.13 ns
-(fast) with a 5 % derate, and a highest clock of 67 MHz for the register
-paths at the slow corner.
+OpenROAD flow on sky130hd. The testbench also covers standby: a reset during
+standby, en and rst_n released together and swept across a falling edge, en
+falling at every edge of a calibration, en toggled during the hold, and en
+low after done with the clock running and stopped (987 cases). In the same
+sign-off run the flow gives no routing or DRC violation, setup slack @SETUP@
+of the 250 ns period with the port budgets, hold slack @HOLD@ with a 5 %
+derate, and a highest clock of @FMAX@ for the register paths at the slow
+corner.
+
+Standby and wake
+----------------
+
+With en low the stack's bottom gate is pulled to vss, the bias DAC's gate
+line is held at vcore so that no DAC cell conducts, vb1 goes to vss (which
+turns the selected replica copy off), and the latch's clock is gated off. The
+gate bias divider stays on, so the upper gates keep their bias and no device
+sees more than 2.0 V. The code, the half and quarter cells and done hold
+through standby. After en rises the DAC comes up at the held setting and the
+bottom gate recharges the DC block; no search runs. A search that was running
+when en fell is abandoned (done low, code 32 with the half cell) and runs
+again in full once en is back, after the twelve-edge hold; a reset during
+standby waits for en the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 14 14 12 10
+
+   * - Figure (CI run, ``standby`` and ``wake``)
+     - tt
+     - Range over the corners
+     - Limit
+     - Unit
+@STANDBY_TABLE@
+
+Rules for the radio:
+
+- iref and ibias must be on and settled when en rises; the benches switch
+  them with en, so a reference block that starts later needs its own lead.
+- Drive must be off before en falls and may be keyed no earlier than 1.85 us
+  after en rises, and only with done high. With 6 dBm applied in standby M1
+  takes @DRIVE@ across its gate and drain (``standby_drive``, ff_cold and
+  ss_cold), because its gate sits at vss while its drain floats near vb2.
+- en must stay high from the reset's release until done; if it falls in the
+  last clock period of a calibration, the final step may keep a decision read
+  as standby began (at most a sixth of an LSB on the setting).
+- vcore must be present whenever vpa is, and a reset is needed after vcore
+  returns. vpa must be settled 10 us before the reset's release, since the
+  divider's taps settle with time constants near a microsecond.
 
 Device stress
 -------------

@@ -2254,3 +2254,242 @@ both corners, and within 0.12 mV when the RF starts. Under RF vb1 carries 93
 to 100 mV peak to peak from the gate feed and the feed node 97 to 183 mV; vb2
 moves 5 mV up at ss_hot and 13 mV down at ff_cold against its value before the
 RF.
+
+Release 0.6: standby and wake
+=============================
+
+napstak gains an input en. With en low the stack's bottom gate is at vss, the
+bias DAC's gate line is held at vcore (so no cell conducts), vb1 and the gate
+feed are pulled to vss, the latch's clock is gated off and the references are
+off (the benches switch iref and ibias with en). The gate bias divider stays
+on and alone sets the standby current from vpa. The code, half and quarter
+cells and done are held through standby; a wake after done needs no new
+search. A reset or a search abandoned in standby is followed, once en is back,
+by a hold of 12 falling edges and a full calibration. Release 0.6 takes R29
+(the enable; the datasheet's other sections wait for release 0.9), R32 (drive
+in standby), R33, R43 and R44. The changed plan went to one fresh reviewer who
+saw only the specification and the plan (W1 to W9 below). Unless a row says
+otherwise, the runs are ``signoff sim`` of the named bench on the release 0.6
+sources, with pa_stack and the replica extracted by the project's own merging
+step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 25 38
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R29
+     - No enable.
+     - medium
+     - en, core domain, standby when low.
+     - ``standby`` at the five locked corners: rows below; datasheet, Standby and wake.
+   * - R32
+     - Drive present in standby: M1's gate at vss swings below vss while n1
+       floats near vb2.
+     - high
+     - The datasheet forbids drive in standby and keys the drive no earlier
+       than 1.85 us after en rises; the stress with drive in standby is
+       printed.
+     - ``standby_drive`` at ff_cold and ss_cold: 2.49 and 2.43 V of abs(Vgd) on M1 in the first 100 ns (stretch row, in the pending list). ``wake``: with the drive keyed 1.85 us after en the stack stays within 2.0 V, table below.
+   * - R33
+     - The replica, iref, ibias and the DAC draw about 0.45 mA in standby.
+     - high
+     - The DAC's gate line is held at vcore, vb1 goes to vss (so the
+       replica's selected copy is off), the latch clock is gated, and the
+       references follow en.
+     - ``standby``: current from vcore in standby, table below. Planted fault ``dac_pullup_on_vss`` (the line's pull-up tied to vss): 10.76 uA at tt against 0.05 uA, caught by the standby vcore row.
+   * - R43
+     - A search started on a rising bias decides its MSB short.
+     - high
+     - en passes a synchroniser cleared by en and one more flop; a running
+       search is abandoned in standby; every search waits 12 falling edges
+       after both releases (3 us at 4 MHz).
+     - ``logic``: 987 cases, none missed, in 12 groups (reset in standby, en and reset released together, en falling at every edge of a calibration, en toggled during the hold, en low after done with the clock running and stopped, en low with the clock stopped). ``standby``: the calibration released in standby sets Iq within 9 to 11 mA at every locked corner.
+   * - R44
+     - The divider draws 22.6 uA at 3.3 V and cannot simply be opened.
+     - high
+     - One divider of 3.3 times the resistance (496 kohm, 423 kohm at the low
+       resistor corner), never switched; vb2 moved from 0.53 to 0.52 vpa.
+       Compared below with two other dividers; ff_cold stress and the ripple
+       spur run again.
+     - ``standby``: current from vpa, table below; ``pa`` at ff_cold and ``ripple`` in the CI run.
+
+Divider and DC block
+--------------------
+
+The stack's block bench (``pa_stack_rf``, vb1 set for 10 mA, 6 dBm) compared
+the release 0.5 divider, the same taps at 3.3 times the resistance, and the
+latter with vb2 moved down by 36 mV at 3.6 V; then the board's DC block at
+the rf_in pin with the last divider.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Output at ss_hot
+     - Peak Vds at ff_cold
+     - Peak Vds at ff_hot
+   * - Divider of release 0.5 (146 kohm), 100 pF
+     - 16.335 dBm
+     - 1.972 V
+     - 1.968 V
+   * - 3.3 times, same taps, 100 pF
+     - 16.366 dBm
+     - 1.980 V
+     - 1.974 V
+   * - 3.3 times, vb2 at 0.52 vpa, 100 pF
+     - 16.344 dBm
+     - 1.968 V
+     - 1.938 V
+   * - Same, 47 pF
+     - 16.314 dBm
+     - 1.964 V
+     -
+   * - Same, 33 pF
+     - 16.286 dBm
+     - 1.959 V
+     -
+
+A divider opened at its foot with a standby divider beside it was tried first
+and moved the taps (Design failures, "A standby divider that moved the
+taps"). The DC block sets the wake: after standby the DAC must put about
+0.8 V back on it through the gate feed, and with 100 pF the stack current
+came within 2 % of its final value 3.2 us after en at tt, with 47 pF 1.6 us,
+with 33 pF 1.16 us (``standby``, design runs with the DAC's gate line held
+through standby, since replaced). 33 pF was taken; the S11 at tt stays at
+-13.1 dB (``kfactor``).
+
+The fresh review
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 25 38
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - W1
+     - The wake assumes iref and ibias are valid as en rises; a reference
+       that starts late would leave the DAC unbiased or decide the MSB on a
+       wrong iref.
+     - high
+     - Datasheet rule: iref and ibias on and settled when en rises (a
+       reference block enabled ahead of en). No ready input in this release.
+     - None: the benches switch the references with en; a late reference is not simulated.
+   * - W2
+     - The plan held the DAC's gate line through standby; its charge leaks
+       (unit current 28 % low after 100 ms at ff, 85 C, by the reviewer's
+       small deck), so a wake after a long standby is slower than any bench
+       shows, and a drive keyed early meets an unbiased stack.
+     - high
+     - The gate line is pulled to vcore in standby again, so every wake
+       starts from the same state, the slowest, and the benches see it; the
+       drive delay is set from it (1.85 us).
+     - ``standby``: Iq within 2 % 1.45 to 1.84 us after en at the five corners (design run); ``wake`` at ss_hot and ff_cold, table below.
+   * - W3
+     - Supplies absent in standby: without vcore the gate pull-downs are off
+       and the logic loses its state; without vpa a search ends at full
+       scale with done high.
+     - high
+     - Datasheet rules: vcore present whenever vpa is, a reset after vcore
+       returns, vpa settled 10 us before the reset's release.
+     - None: no supply-sequence bench; listed as open below.
+   * - W4
+     - en falling in the last period of a calibration lets the final step
+       commit a decision read after the analog side went to standby, with
+       done high.
+     - medium
+     - Kept: the final step is taken at the first fall after en falls, so
+       one of six codes may be off by one LSB, a sixth of an LSB on the
+       setting (about 0.8 % of Iq). Datasheet: en must stay high until done.
+     - ``logic``: the four cases that end this way are checked as such.
+   * - W5
+     - The wake bench ended before its 2 us limit and took its settled
+       output from its own last window.
+     - medium
+     - The settled output comes from a drive window before standby at the
+       same code; the last window ends 2 us after en and a miss there gives
+       2.05 us.
+     - ``wake`` at ss_hot (design run): 1.8 us, the output 0.025 dB under the settled value at 2 us.
+   * - W6
+     - M1's standby Vds rests on the ratio of M1's and M2's leakage; 40 mV of
+       margin at ff_hot; at -40 C the operating point is sensitive to gmin.
+     - medium
+     - Standby operating point with a 1e15 ohm shunt on every node (Design
+       failures, "A standby operating point that was not one").
+     - ``standby``: rows below. Not run with a smaller gmin, nor at ss or tt with 3.6 V and 85 C.
+   * - W7
+     - Datasheet rules a radio team needs are missing.
+     - medium
+     - Datasheet, Standby and wake: drive off before en falls, drive keyed
+       1.85 us after en and only with done high, en high until done, a 33 pF
+       DC block at most, references and supplies as in W1 and W3.
+     - Datasheet.
+   * - W8
+     - The divider's taps settle 3.4 times slower after vpa comes up.
+     - low
+     - Datasheet: vpa settled 10 us before the reset's release.
+     - None; the benches start from an operating point.
+   * - W9
+     - The standby current figures did not name their resistor corner and
+       took the wrong total.
+     - low
+     - The divider is 150.4 kohm with its end contacts before scaling; the
+       figures below name their corners.
+     - ``standby``, table below.
+
+Standby and wake figures
+------------------------
+
+The CI run's ``standby``, ``wake`` and ``standby_drive`` benches (TABLE FROM
+CI).
+
+Waveforms read
+--------------
+
+The ``standby`` decks of the first CI run of the release 0.6 circuits (commit
+efd563a; the standby deck is unchanged since) at ss_cold and ff_hot were run
+again with the stack's nodes, the gates, vb1, vb2, the DAC's gate line and
+the stack current written out (build/waves06, outside CI), and read over the
+second standby and the wake that follows it (en low from 17.56 to 19.06 us).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - n1 / n2 / n3 1.4 us into standby (V)
+     - DAC gate line, 0.44 us after en
+     - g1 0.94 / 1.44 us after en (V)
+     - Stack current 1.94 us after en
+     - vb2 before standby, in standby, 0.9 and 2.9 us after en (V)
+   * - ss_cold
+     - 1.52 / 2.40 / 3.16
+     - 0.34 V (working 0.24 V, from 1.62 V)
+     - 0.72 / 0.83 (final 0.84)
+     - 9.76 mA (9.89 at 2.9 us)
+     - 1.84, 1.90, 1.79, 1.82
+   * - ff_hot
+     - 1.87 / 2.73 / 3.42
+     - 0.85 V (working 0.77 V, from 1.98 V)
+     - 0.73 / 0.77 (final 0.77)
+     - 10.14 mA (10.18 at 2.9 us)
+     - 1.84, 1.91, 1.77, 1.82
+
+In standby the drains float up toward their operating-point levels (n1 at
+1.82 V at ss_cold and 1.96 V at ff_hot from the standby bench's operating
+point) over microseconds and more; over the whole second standby and wake
+no device exceeds 1.90 V (M1, ff_hot). The DAC's gate line comes down from
+vcore within half a microsecond, and g1 then follows vb1 into the 33 pF DC
+block. vb2 rises by 50 to 75 mV as the stack turns off and falls by 80 to
+110 mV as it turns on again: the divider's 124 kohm at that tap against the
+upper gates' capacitance is a time constant near a microsecond (W8), and 3 us
+after en vb2 is still 20 mV under its level before standby. The wake bench's
+output 1.9 us after en is within 0.05 dB of its level before standby at
+ss_hot and ff_cold, so this tail does not reach the output row.

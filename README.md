@@ -8,7 +8,8 @@ between the devices in the same way at either capacitor corner. The board's outp
 the stack as continuous class-F (second harmonic reactive, third open). At start-up six 1:50
 replicas of the two lower devices, a StrongARM latch and a 6-bit successive-approximation search,
 run once on each replica, set the bottom-gate bias to the mean of the six codes, so the
-quiescent current is 10 mA at any corner.
+quiescent current is 10 mA at any corner. With en low the macro stands by on a few
+microamps and keeps its setting; it is back at full output within 2 us of en rising.
 
 ```
                  vpa (3.0..3.6 V)                     vcore (1.62..1.98 V)
@@ -26,23 +27,26 @@ quiescent current is 10 mA at any corner.
                                  +-----------+            +-----+-----+
                                                                 | comp
               code[5:0], half, quarter, select[5:0], swap,+-----+---+
-              isolate <-----------------------------------| sar_cal |<-- clk, rst_n
+              isolate <-----------------------------------| sar_cal |<-- clk, rst_n, en
                                                           +---------+--> done
+   en: bottom gate and vb1 to vss, DAC gate line to vcore, latch clock gated (clock_gate)
 ```
 
 ## Results
 
-Release 0.5 makes the calibration hold on silicon. Six exact 1:50 replica copies, selected in turn
-by their M1r gates, sit in one 64-gate row behind 20 dummy fingers at each end, so each carries an
-M1 finger's current in the kit's diffusion-stress model, and every matched device now carries sa,
-sb and sd from the drawn diffusion in the schematics and in the project's own extractions. The
-logic runs one search on each copy, exchanges the latch inputs on alternate searches, and applies
-the mean code plus half an LSB rounded to a quarter LSB through new half and quarter cells. A
-low-threshold switch cuts the DAC from the stack's gate feed during the searches, so each trial
-settles on vb1 alone and not into the board's DC block, and the bench clock is 4 MHz. Reset
-asserts asynchronously and releases through a two-flop synchroniser and a hold of four clocks.
+Release 0.6 adds standby. With en low the stack's bottom gate and vb1 go to vss, the bias
+DAC's gate line is held at vcore so that no cell conducts, the latch's clock is gated off
+and the bench switches the references off; the gate bias divider, now 496 kohm, stays on
+and keeps the upper gates biased. The code is held through standby, so a wake needs no new
+search, and the output is back within 0.5 dB 2 us after en rises with the drive keyed
+1.85 us after en. A reset or an abandoned search in standby waits for en and a hold of
+twelve clocks. The board's input DC block is 33 pF, so the gate recharges in about a
+microsecond. Release 0.5 made the calibration hold on silicon: six exact 1:50 replica
+copies behind dummy fingers, one search on each with the latch inputs exchanged on
+alternate searches, the mean applied to a quarter LSB, the DAC cut from the gate feed
+during the searches, and reset taken through a synchroniser.
 The figures come from `signoff run signoff/napstak.toml` in `.ci/run` on a fresh clone of the
-release 0.5 sources (commit 01c2b52, 2026-12-21, the run behind the datasheet), through the bench
+release 0.6 sources (commit @COMMIT@, 2026-12-21, the run behind the datasheet), through the bench
 named in each row. The limits are the specification's, or the project's own where the row says so.
 The Source column says what was simulated: "extracted" is the macro with pa_stack and replica
 extracted from their layouts (capacitance only) and the bias DAC, gate bias divider, copy
@@ -112,11 +116,12 @@ Each drawn block also has its own configuration. `signoff run signoff/pa_stack.t
 stack extracted at tt, ss_hot and ff_cold, and `signoff run signoff/replica.toml` runs the
 replica extracted at tt, ss_cold and ff_hot_low_core (figures in the datasheet). The stack's
 configuration also catches the planted layout fault (the Kelvin tap's via left out, caught by
-LVS). The macro's configuration catches the other four: a circuit fault (the latch inputs
+LVS). The macro's configuration catches the other five: a circuit fault (the latch inputs
 swapped at the latch's instance, caught by the calibration row), the model's fault (vb2 written
-in place of vb1 at the copy switches' instance, caught by the model's agreement row) and two logic
-faults (the last search stopping a trial early, and the trial register with a synchronous reset
-of its own, caught by the logic's testbench).
+in place of vb1 at the copy switches' instance, caught by the model's agreement row), a standby
+fault (the pull-up that holds the DAC's gate line at vcore in standby tied to vss, caught by the
+standby current row from vcore) and two logic faults (the last search stopping a trial early,
+and the trial register with a synchronous reset of its own, caught by the logic's testbench).
 
 Outside CI, `make crossings` runs the macro and every block bench at 31 crossings of the
 specification's ranges, 16 of them with the resistor and capacitor corners apart; `make mismatch`
@@ -150,30 +155,18 @@ prints the table (layout/node_caps.py). signoff refuses the kit's deep n-well di
 netlist, so layout/junctions.py sets each junction's capacitance to the kit's diode at its bias
 instead, with the drawn area and perimeter; the pending list keeps a 'tool:' row for it.
 
-CPU time of one ngspice run at tt on one thread, as `/usr/bin/time` gave it for the decks of CI's
-release 0.5 sign-off run, rerun while about twelve design runs shared the machine (so the figures
-lean high), and for the model as its own bench prints it (cpu_s, the three ngspice runs it makes
-side by side, in that CI run):
+CPU time of one ngspice run, from the start and end of its run folder in CI's run of the
+release 0.6 sources (so with the other runs sharing the machine), and for the model as its
+own bench prints it (cpu_s, its three decks side by side):
 
-| Bench | CPU time | Release 0.4 | Plan |
-|---|---|---|---|
-| model, drawn core (ramp, code sweep and the macro's pa run) | 918.6 s | 672 s | 600 s |
-| pa, drawn core | 256 s | 145 s | 120 s |
-| cal | 47 s | 11 s | 20 s |
-| ripple | 365 s | 185 s | 240 s |
-| kfactor | 114 s | 35 s | 30 s |
+@CPU_TABLE@
 
-Every pa, cal, ripple and kfactor run now calibrates through six searches, 10.75 us at the 4 MHz
-clock after the reset's release, where release 0.4 searched once in 6 us at 1 MHz; the clock
-edges of the calibration set most of that part's cost.
+Every calibrating run pays six searches and a hold of twelve clocks, 12.75 us at the 4 MHz
+clock after the reset's release. The wake and standby-drive benches run RF only in short
+windows, and the model's drive ramp runs at steps of at most 8 ps (design review, release
+0.6).
 
-`.ci/run` took 29 minutes 41 s of wall time on 8 cores in a fresh clone of the release 0.5
-sources (commit 01c2b52) with an empty HOME, and ended in SIGNOFF PASS for all three
-configurations. The macro's rows took 1,173 s and its four planted faults 460 s; the drawn
-blocks' configurations ran beside it on one core each (the stack's rows 987 s, the replica's
-128 s). A second `.ci/run` in another fresh clone, of commit ccbe32f (the same circuits, with
-two block benches mended and these documents), took 25 minutes 52 s and also ended in SIGNOFF
-PASS for all three (macro rows 932 s, faults 474 s). The margin to 30 minutes is thin.
+@CI_TIME@
 
 ## Use
 
@@ -208,12 +201,12 @@ dropped a change").
 
 | Path | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit per block: pa_stack, bias_dac, gate_bias, replica, replica_select, latch_swap, strongarm |
+| `cells/` | one SPICE subcircuit per block: pa_stack, bias_dac, gate_bias, replica, replica_select, latch_swap, clock_gate, strongarm |
 | `napstak.spice` | top netlist joining the cells and the co-simulated logic |
 | `rtl/` | calibration logic in SystemVerilog and its d_cosim shell |
 | `model/` | Python model of the amplifier, its block decks and its bench |
 | `flow/` | OpenROAD flow script, configuration and constraints of the logic |
-| `benches/` | the decks behind the rows (pa, cal, ripple, kfactor) and the crossings configuration |
+| `benches/` | the decks behind the rows (pa, cal, ripple, kfactor, standby, wake, standby_drive) and the crossings configuration |
 | `benches/logic/` | the logic's testbench and reset test |
 | `benches/board/` | input match, output network and bench sources |
 | `benches/blocks/` | block benches for design and the design review's tests |
