@@ -146,7 +146,10 @@ signoff: $(COSIM) $(LAYOUTS) $(NETLISTS)
 	cat signoff/pending; \
 	exit $$status
 
-test: lint pytest signoff
+# The checks and the builds that sign-off needs run side by side first.
+test:
+	$(MAKE) -j 4 lint pytest $(COSIM) $(LAYOUTS) $(NETLISTS)
+	$(MAKE) signoff
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-napstak wake: output and stress with the drive keyed 1.85 us after en rises
+napstak wake: output and stress with the drive keyed 1.9 us after en rises
 
 .param fin=2.45e9 rf_amplitude=1.262 rf_start=15.6u
 .include $ROOT/benches/board/testbed.spice
@@ -6,24 +6,24 @@ vvpa vpa 0 {vdd}
 vvcore vcore 0 {vcore}
 
 * The macro calibrates with en high (done at 15.1 us) and is driven from
-* 15.6 to 15.7 us, which gives the settled output at its code. en falls
-* 0.35 us after the drive stops, and the macro spends 2 us in standby, where
+* 15.6 to 15.65 us, which gives the settled output at its code. en falls
+* 0.4 us after the drive stops, and the macro spends 2 us in standby, where
 * its gate discharges to vss. en rises at 18.0625 us; the drive is keyed
-* again 1.85 us later, the least delay the datasheet allows, and the run
-* ends 2 us after en rose. The output after the wake is compared with the
-* first drive's at the same age of the drive, 100 ns, which takes the drive's
-* own turn-on (under 0.1 dB) out of the comparison.
+* again 1.9 us later, the least delay the datasheet allows, and the run ends
+* 2 us after en rose. The output after the wake is compared with the first
+* drive's at the same age of the drive, 50 ns, which takes the drive's own
+* turn-on out of the comparison.
 .param en_fall={0.5u + 62.25*clock_period} en_rise={0.5u + 70.25*clock_period}
-.param rf_stop=15.7u rf_restart={en_rise + 1.85u}
+.param rf_stop=15.65u rf_restart={en_rise + 1.9u}
 vwake wake_value 0 {en_rise}
 vrestart restart_value 0 {rf_restart}
 
 * Breakpoints every 8 ps while the drive is on hold the step there. The
 * output is compared only with the same run's, so half the pa bench's density
 * serves; the stress peaks lean low by a few millivolts against it.
-vtick1 tick1 0 pulse(0 1 {rf_start} 8p 8p 0 16p 6900)
+vtick1 tick1 0 pulse(0 1 {rf_start} 8p 8p 0 16p 3800)
 rtick1 tick1 0 1k
-vtick2 tick2 0 pulse(0 1 {rf_restart} 8p 8p 0 16p 10100)
+vtick2 tick2 0 pulse(0 1 {rf_restart} 8p 8p 0 16p 6800)
 rtick2 tick2 0 1k
 
 .control
@@ -44,19 +44,19 @@ if done_v lt core_v/2
 end
 
 * SETTLED OUTPUT
-* 20 whole periods ending as the first drive stops, after 100 ns of drive.
+* 20 whole periods ending as the first drive stops, after 50 ns of drive.
 let window = 20/f0
 let phase = 2*pi*f0*time
 let v_cos = v(load)*cos(phase)
 let v_sin = v(load)*sin(phase)
-meas tran ref_cos integ v_cos from=15.6918u to=15.7u
-meas tran ref_sin integ v_sin from=15.6918u to=15.7u
+meas tran ref_cos integ v_cos from=15.6418u to=15.65u
+meas tran ref_sin integ v_sin from=15.6418u to=15.65u
 let settled = ((2*ref_cos/window)^2 + (2*ref_sin/window)^2)/100
 
 * OUTPUT AFTER THE WAKE
 * 20 whole periods ending every 50 ns from 50 ns after the drive is keyed
 * until 2 us after en rose.
-let count = 3
+let count = 2
 let power = vector(count)
 let index = 0
 while index lt count
@@ -71,7 +71,7 @@ end
 * WAKE TIME
 * From en rising to the end of the last window more than 0.5 dB from the
 * settled output, or to the end of the first window if none is. A last window
-* still outside gives 2.05 us. The second window, at the same age of the
+* still outside gives 2.05 us. The first window, at the same age of the
 * drive as the settled one, gives the error 1.95 us after en rose.
 let wake_us = (t_drive - t_wake)*1e6 + 0.05
 let index = 0
@@ -81,7 +81,7 @@ while index lt count
   end
   let index = index + 1
 end
-let wake_error_db = 10*log10(power[1]/settled)
+let wake_error_db = 10*log10(power[0]/settled)
 let settled_pout_dbm = 10*log10(settled/1e-3)
 
 * STRESS FROM THE DRIVE'S RETURN
@@ -102,7 +102,7 @@ foreach k 1 2 3 4
   let wake_vds_peak_v = max(wake_vds_peak_v, vds_high)
   let wake_vgd_peak_v = max(wake_vgd_peak_v, max(abs(vgd_low), abs(vgd_high)))
 end
-meas tran g1_at_drive avg v(xtop.xanalog.xstack.g1) from=19.86u to=19.91u
+meas tran g1_at_drive avg v(xtop.xanalog.xstack.g1) from=19.91u to=19.96u
 
 echo "wake_us = $&wake_us"
 echo "wake_error_db = $&wake_error_db"
