@@ -14,8 +14,8 @@ tran 5n 18.451u
 
 * WINDOW
 * 100 ns holds whole periods of the carrier, both sidebands and the ripple.
-* It starts 150 ns into the drive, where the output has settled within
-* 0.05 dB (the pa bench's settling row), which leaves the spur unchanged.
+* It starts 150 ns into the drive; 250 ns into it the spur read 0.4 dB lower
+* at tt (-52.7 against -52.3 dBc, CI runs of the release 0.6 sources).
 meas tran f0 find v(fin_value) at=1u
 let t_end = 18.45e-6
 let t_begin = t_end - 100e-9

@@ -122,7 +122,7 @@ Operating conditions
 The input match and the output network are board parts, modelled as lumped
 networks with inductor Q of 15 and 30 (benches/board). The input match holds a
 383 ohm shunt at the gate side of its 33 pF DC block and a trap at 4.9 GHz,
-which give S11 of @S11@ dB or better from 2.2 to 2.7 GHz at every corner. The
+which give S11 of -12.2 dB or better from 2.2 to 2.7 GHz at every corner. The
 macro must see no RF while it calibrates, and the RF may start 3 us after done
 rises, when the bottom gate has followed the final setting into the match's
 DC block. A larger DC block slows the wake (100 pF: 3.2 us at tt).
@@ -130,9 +130,9 @@ DC block. A larger DC block slows the wake (100 pF: 3.2 us at tt).
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one whole sign-off run of the release 0.5
+Every figure below comes from one whole sign-off run of the release 0.6
 sources (``signoff run signoff/napstak.toml`` in CI's ``.ci/run`` on a fresh
-clone of commit 01c2b52, 2026-12-21), with pa_stack and the replica extracted
+clone of commit 28bb787, 2026-12-21), with pa_stack and the replica extracted
 from their layouts (capacitance only, the deep n-well junctions at the kit's
 diode capacitance at their bias, sa, sb and sd from the drawn diffusion) and
 the bias DAC, gate bias divider, copy switches, latch swap and latch as
@@ -152,91 +152,91 @@ figures are at 6 dBm available and 2.45 GHz.
      - Limit
      - Unit
    * - Output power
-     - 18.08
-     - 19.44
-     - 16.21
-     - 19.80
-     - 18.59
+     - 18.02
+     - 19.39
+     - 16.10
+     - 19.78
+     - 18.54
      - >= 16
      - dBm
    * - Drain efficiency
      - 44.4
-     - 49.1
-     - 38.0
-     - 50.7
-     - 43.3
+     - 49.2
+     - 37.8
+     - 50.9
+     - 43.2
      - >= 30
      - %
    * - Peak Vds, worst device
-     - 1.71 (M4)
-     - 1.94 (M4)
-     - 1.54 (M4)
-     - 1.97 (M3)
-     - 1.91 (M1)
+     - 1.70 (M4)
+     - 1.93 (M4)
+     - 1.52 (M4)
+     - 1.96 (M3)
+     - 1.88 (M1)
      - <= 2.0
      - V
    * - Peak Vgd, worst device
-     - 1.58
+     - 1.53
+     - 1.67
+     - 1.48
      - 1.73
-     - 1.50
      - 1.78
-     - 1.83
      - <= 2.0
      - V
    * - Peak gate-to-bulk voltage of a gate capacitor
-     - 1.76
+     - 1.75
      - 1.94
-     - 1.56
-     - 1.99
+     - 1.55
+     - 1.98
      - 1.92
      - <= 2.0
      - V
    * - Supply power, vpa and vcore
-     - 145.6
-     - 179.7
-     - 110.7
-     - 189.2
-     - 167.8
+     - 143.5
+     - 177.4
+     - 108.5
+     - 187.4
+     - 166.1
      - <= 240 at tt
      - mW
    * - Quiescent current, calibrated
-     - 10.16
-     - 9.99
-     - 10.25
-     - 10.15
-     - 9.85
+     - 10.10
+     - 9.92
+     - 10.20
+     - 10.23
+     - 10.20
      - 9 to 11
      - mA
    * - Quiescent current at the reset code
-     - 11.01
-     - 13.55
-     - 8.24
-     - 15.47
-     - 9.37
+     - 11.63
+     - 15.06
+     - 8.60
+     - 16.63
+     - 9.74
      -
      - mA
    * - Final setting, code with half and quarter cells
      - 29.5
      - 24.5
      - 36.5
-     - 23.25
-     - 32.5
+     - 23.5
+     - 33.5
      -
      - LSB
    * - Worst S11, 2.2 to 2.7 GHz
-     - -14.9
-     - -14.7
-     - -13.7
-     - -14.1
-     - -14.8
+     - -13.1
+     - -13.2
+     - -12.2
+     - -14.0
+     - -13.3
      - <= -10
      - dB
    * - Least stability factor K, 0.1 to 10 GHz
-     - 2.97
-     - 1.84
-     - 2.96
-     - 2.43
-     - 4.39
+     - 3.21
+     - 2.02
+     - 3.23
+     - 2.58
+     - 4.46
      - > 1 (goal)
      -
    * - Worst replica copy's current a finger against M1's
@@ -255,20 +255,20 @@ corner is paired with the capacitor corner that hurts it.
 
 At tt we also measured:
 
-- Output power 18.11 dBm at 2.2 GHz and 17.25 dBm at 2.7 GHz, with drain
-  efficiency 45.1 % and 37.8 % (limits 15 dBm and 25 %).
-- S11 of -15.0, -16.1 and -14.9 dB at 2.2, 2.45 and 2.7 GHz.
-- Spur from 20 mV of 40 MHz ripple on vpa: -53.3 dBc (limit -40 dBc).
-- Calibrated quiescent current over 20 mismatch samples: 9.71 to 10.20 mA,
-  1.45 % sigma over mean. Before calibration the same samples spread 2.49 %.
-  Over 300 samples at tt (``make cal300``) the calibrated spread is 1.22 %
-  against 2.20 % before calibration, 9.71 to 10.41 mA, and over 100 samples at
-  ff_hot (``make cal100_ff_hot``) 1.22 %, 9.69 to 10.32 mA.
-- Every deep n-well junction stays at least 0.109 V reverse-biased over the
-  whole run (ff_cold), and the output settles within 0.018 dB (tt, 2.2 GHz).
+- Output power 17.98 and 17.26 dBm at 2.2 and 2.7 GHz, with drain efficiency 44.8 and 37.9 %
+  (limits 15 dBm and 25 %).
+- S11 of -13.1, -16.5 and -16.5 dB at 2.2, 2.45 and 2.7 GHz.
+- Spur from 20 mV of 40 MHz ripple on vpa: -52.3 dBc (limit -40 dBc).
+- Calibrated quiescent current over 20 mismatch samples: 9.83 to 10.22 mA, 1.08 % sigma over mean. Before
+  calibration the same samples spread 2.03 %. Over 300 samples at tt
+  (``make cal300``, release 0.5 sources, not rerun) the calibrated spread was
+  1.22 % against 2.20 % before calibration, and over 100 samples at ff_hot
+  (``make cal100_ff_hot``, same) 1.22 %.
+- Every deep n-well junction stays at least 0.111 V reverse-biased over the
+  whole run (ff_cold), and the output settles within 0.031 dB (ss_hot).
 
-The margins on the binding rows are thin: 0.21 dB of output at ss_hot and
-33 mV of Vds at ff_cold.
+The margins on the binding rows are thin: 0.10 dB of output at ss_hot and
+43 mV of Vds at ff_cold.
 
 Behavioural model
 -----------------
@@ -297,24 +297,31 @@ macro's own extracted ``pa`` run.
      - Limit
      - Unit
    * - Model against the calibrated macro, output at 6 dBm
-     - 0.027
+     - 0.016
      - <= 0.5
      - dB
    * - Total output of two tones at -25 dBc IMD3
-     - 14.38
+     - 14.41
      - >= 11 (goal)
      - dBm
    * - Knee Vk of the supply pushing
-     - 1.10
+     - 1.04
      -
      - V
    * - Phase pushing
-     - 3.9
+     - 12.7
      -
      - deg/V
 
+The phase pushing was 3.9 deg/V in release 0.5. The model reads its supply
+step 150 ns after the step, and the taps of the divider, now 3.3 times its
+former resistance, follow vpa with time constants near a microsecond, so
+they have not caught up by then; this was not separated further. The ramp
+runs at steps of at most 8 ps (4 ps before), which moved the model's output
+by 0.013 dB at tt.
+
 Below the crossing, the gain's expansion puts a hump in the IMD3 curve. The
-model bench reports it 0.003 dB below -25 dBc, but that margin is the spacing
+model bench reports it 0.071 dB below -25 dBc, but that margin is the spacing
 of the bench's 400-point drive grid, not the hump's height (design review,
 third round, R27). The model's margin is taken off the grid with the model's
 repair in release 0.9.
@@ -373,9 +380,9 @@ OpenROAD flow on sky130hd. The testbench also covers standby: a reset during
 standby, en and rst_n released together and swept across a falling edge, en
 falling at every edge of a calibration, en toggled during the hold, and en
 low after done with the clock running and stopped (987 cases). In the same
-sign-off run the flow gives no routing or DRC violation, setup slack @SETUP@
-of the 250 ns period with the port budgets, hold slack @HOLD@ with a 5 %
-derate, and a highest clock of @FMAX@ for the register paths at the slow
+sign-off run the flow gives no routing or DRC violation, setup slack 22.2 ns (slow) and 23.8 ns (fast)
+of the 250 ns period with the port budgets, hold slack 0.52 ns (slow) and 0.12 ns (fast) with a 5 %
+derate, and a highest clock of 71.3 MHz for the register paths at the slow
 corner.
 
 Standby and wake
@@ -401,15 +408,54 @@ standby waits for en the same way.
      - Range over the corners
      - Limit
      - Unit
-@STANDBY_TABLE@
+   * - Current from vpa in standby
+     - 7.38
+     - 7.04 to 8.85
+     - <= 10 at tt
+     - uA
+   * - Current from vcore in standby
+     - 0.053
+     - 0.047 to 0.612
+     - <= 5 at tt
+     - uA
+   * - DC Vds and abs(Vgd) of any device in standby (M1)
+     - 1.76
+     - 1.59 to 1.96
+     - <= 2.0
+     - V
+   * - Quiescent current 2.5 us after a wake at the held code
+     - 10.06
+     - 9.88 to 10.19
+     - 9 to 11
+     - mA
+   * - Quiescent current after a calibration released in standby
+     - 10.10
+     - 9.93 to 10.24
+     - 9 to 11
+     - mA
+   * - Wake time, drive keyed 1.9 us after en (ss_hot, ff_cold)
+     - -
+     - 1.95, 1.95
+     - <= 2
+     - us
+   * - Peak Vds, abs(Vgd) after the wake (ss_hot; ff_cold)
+     - -
+     - 1.51, 1.48; 1.98, 1.67
+     - <= 2.0
+     - V
+   * - Peak abs(Vgd) with 6 dBm in standby, forbidden (ff_cold, ss_cold)
+     - -
+     - 2.49, 2.43
+     - none (forbidden)
+     - V
 
 Rules for the radio:
 
 - iref and ibias must be on and settled when en rises; the benches switch
   them with en, so a reference block that starts later needs its own lead.
-- Drive must be off before en falls and may be keyed no earlier than 1.85 us
+- Drive must be off before en falls and may be keyed no earlier than 1.9 us
   after en rises, and only with done high. With 6 dBm applied in standby M1
-  takes @DRIVE@ across its gate and drain (``standby_drive``, ff_cold and
+  takes 2.49 V (ff_cold) and 2.43 V (ss_cold) across its gate and drain (``standby_drive``, ff_cold and
   ss_cold), because its gate sits at vss while its drain floats near vb2.
 - en must stay high from the reset's release until done; if it falls in the
   last clock period of a calibration, the final step may keep a decision read
@@ -422,15 +468,16 @@ Device stress
 -------------
 
 At ff_cold the drain swing is largest. In the same sign-off run (extracted
-core) the four devices share it within 0.12 V, and M3 carries the most
-(1.97 V). Each gate capacitor of the chains stays between 1.00 and 1.99 V gate
-to bulk, in inversion and within the thin oxide's 2.0 V. The stack's rows now
+core) the four devices share it within 0.13 V, and M3 carries the most
+(1.96 V). Each gate capacitor of the chains stays between 1.00 and 1.98 V
+gate to bulk, in inversion and within the thin oxide's 2.0 V. The stack's rows now
 carry their drawn sa, sb and sd, which give every finger about 10 % more
 current at a given bias than the netlists of release 0.4; the calibration
-sets the bias, so the peaks moved by at most 0.02 V. In release 0.4 the
-worst peaks came in the first 12 ns of RF, and they still do: at ff_cold M3
-reaches 1.97 V there and 1.90 V in the last 20 periods (waveforms read at
-ss_hot and ff_cold, design review, release 0.5). At a 2:1 load mismatch at tt the worst device reached 1.93 V
+sets the bias, so the peaks moved by at most 0.02 V. In releases 0.4 and 0.5
+the worst peaks came in the first 12 ns of RF (at ff_cold in release 0.5, M3
+1.97 V there and 1.90 V in the last 20 periods; waveforms read at ss_hot and
+ff_cold, design review, release 0.5); the pa bench's waveforms were not read
+again on the release 0.6 sources. At a 2:1 load mismatch at tt the worst device reached 1.93 V
 (M4, 40 + j30 ohm, ``make mismatch`` on the release 0.4 sources; not rerun).
 
 .. image:: img/stress_ff_cold.png
@@ -456,10 +503,12 @@ configurations (``signoff run signoff/pa_stack.toml`` and
 Limits not met
 --------------
 
-Every row of the specification is met at every locked corner. The margins
-are thin (0.21 dB of output at ss_hot, 33 mV of Vds at ff_cold), and the
-design's own targets of 16.3 dBm and 1.9 V, and 2.0 V at the band edges at
-ff_cold (2.02 V at 2.7 GHz), are not reached. The replica's copies carry 0.9 %
-(ss_hot) and 1.1 % (ss_cold) less a finger than M1 in the kit's model, against
-the 0.5 % that the project holds at tt and ff_hot. These are listed in
-``signoff/pending``.
+Every row of the specification is met at every locked corner, and so is
+every standby and wake row of the project's own. The margins are thin (0.10 dB
+of output at ss_hot, 43 mV of Vds at ff_cold), and the design's own targets of
+16.3 dBm and 1.9 V, and 2.0 V at the band edges at ff_cold (2.02 V at 2.7 GHz
+on the release 0.5 sources, not rerun), are not reached. The replica's copies
+carry 0.9 % (ss_hot) and 1.1 % (ss_cold) less a finger than M1 in the kit's
+model, against the 0.5 % that the project holds at tt and ff_hot. Drive in
+standby, which this datasheet forbids, puts up to 2.49 V on M1. These are
+listed in ``signoff/pending``.

@@ -2292,9 +2292,9 @@ step.
        floats near vb2.
      - high
      - The datasheet forbids drive in standby and keys the drive no earlier
-       than 1.85 us after en rises; the stress with drive in standby is
+       than 1.9 us after en rises; the stress with drive in standby is
        printed.
-     - ``standby_drive`` at ff_cold and ss_cold: 2.49 and 2.43 V of abs(Vgd) on M1 in the first 100 ns (stretch row, in the pending list). ``wake``: with the drive keyed 1.85 us after en the stack stays within 2.0 V, table below.
+     - ``standby_drive`` at ff_cold and ss_cold: 2.49 and 2.43 V of abs(Vgd) on M1 in the first 100 ns (stretch row, in the pending list). ``wake``: with the drive keyed 1.9 us after en the stack stays within 2.0 V, table below.
    * - R33
      - The replica, iref, ibias and the DAC draw about 0.45 mA in standby.
      - high
@@ -2391,7 +2391,7 @@ The fresh review
      - high
      - The gate line is pulled to vcore in standby again, so every wake
        starts from the same state, the slowest, and the benches see it; the
-       drive delay is set from it (1.85 us).
+       drive delay is set from it (1.9 us).
      - ``standby``: Iq within 2 % 1.45 to 1.84 us after en at the five corners (design run); ``wake`` at ss_hot and ff_cold, table below.
    * - W3
      - Supplies absent in standby: without vcore the gate pull-downs are off
@@ -2417,7 +2417,7 @@ The fresh review
      - The settled output comes from a drive window before standby at the
        same code; the last window ends 2 us after en and a miss there gives
        2.05 us.
-     - ``wake`` at ss_hot (design run): 1.8 us, the output 0.025 dB under the settled value at 2 us.
+     - ``wake`` in the CI run: 1.95 us at ss_hot and ff_cold (the drive keyed 1.9 us after en); 1.95 us after en the output is 0.069 dB under (ss_hot) and 0.007 dB over (ff_cold) the drive before standby at the same age of the drive.
    * - W6
      - M1's standby Vds rests on the ratio of M1's and M2's leakage; 40 mV of
        margin at ff_hot; at -40 C the operating point is sensitive to gmin.
@@ -2429,7 +2429,7 @@ The fresh review
      - Datasheet rules a radio team needs are missing.
      - medium
      - Datasheet, Standby and wake: drive off before en falls, drive keyed
-       1.85 us after en and only with done high, en high until done, a 33 pF
+       1.9 us after en and only with done high, en high until done, a 33 pF
        DC block at most, references and supplies as in W1 and W3.
      - Datasheet.
    * - W8
@@ -2448,8 +2448,108 @@ The fresh review
 Standby and wake figures
 ------------------------
 
-The CI run's ``standby``, ``wake`` and ``standby_drive`` benches (TABLE FROM
-CI).
+The standby, wake and standby-drive figures of CI's ``.ci/run`` on a fresh
+clone of commit 28bb787 (SIGNOFF PASS for all three configurations, 24 min
+56 s on 8 cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Current from vpa in standby (uA)
+     - 7.38
+     - 7.53
+     - 7.87
+     - 7.04
+     - 8.85
+   * - Current from vcore in standby (uA)
+     - 0.053
+     - 0.047
+     - 0.054
+     - 0.051
+     - 0.612
+   * - DC Vds of M1 in standby (V)
+     - 1.76
+     - 1.82
+     - 1.59
+     - 1.90
+     - 1.96
+   * - Iq 2.5 us after a wake at the held code (mA)
+     - 10.06
+     - 9.88
+     - 10.16
+     - 10.19
+     - 10.17
+   * - Iq after a calibration released in standby (mA)
+     - 10.10
+     - 9.93
+     - 10.20
+     - 10.24
+     - 10.20
+   * - Wake time, drive keyed 1.9 us after en (us)
+     - 
+     - 
+     - 1.95
+     - 1.95
+     - 
+   * - Peak Vds after the wake (V)
+     - 
+     - 
+     - 1.51
+     - 1.98
+     - 
+   * - Peak abs(Vgd) after the wake (V)
+     - 
+     - 
+     - 1.48
+     - 1.67
+     - 
+   * - Peak abs(Vgd), 6 dBm in standby (V)
+     - 
+     - 2.43
+     - 
+     - 2.49
+     - 
+
+The standby current from vpa is the divider's, 7.0 to 8.9 uA, highest at
+ff_hot with the low resistor corner at 3.6 V; from vcore it is leakage. The
+drive is keyed 1.9 us after en rises because the DAC restarts from vcore and
+the bottom gate recharges the DC block in 1.45 to 1.84 us (stack current
+within 2 %, design runs of ``standby``); g1 is within 4 mV of its final value
+when the drive comes (0.807 V at ss_hot, 0.810 V at ff_cold). The turn-on peak
+at ff_cold, 1.98 V, is the same turn-on that binds the pa bench's stress
+(1.96 V there, at 4 ps steps against the wake bench's 8 ps).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 25 38
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - C1
+     - CI took 36 min 44 s with the release 0.6 benches, over 30 minutes.
+     - medium
+     - Shorter wake windows, the wake rows first among the project's own,
+       kfactor's operating point converged, cal 2 us shorter, the ripple's
+       drive 100 ns later, the model's ramp at 8 ps steps, the
+       prerequisites of ``make test`` side by side (Design failures, "A
+       sign-off run over its 30 minutes").
+     - ``.ci/run`` on a fresh clone of commit 28bb787 with an empty HOME: 24 min 56 s, macro rows 1,074 s, faults 311 s, SIGNOFF PASS for all three.
+
+Open from this release: the reference start-up and the supply sequences of
+W1 and W3 are datasheet rules with no bench; the standby operating point was
+not run with a smaller gmin nor at 3.6 V and 85 C outside the locked corners
+(W6); ``make crossings``, ``make mismatch``, ``make cal300`` and ``make
+cal100_ff_hot`` were not rerun on the release 0.6 sources.
+
 
 Waveforms read
 --------------
@@ -2491,5 +2591,5 @@ block. vb2 rises by 50 to 75 mV as the stack turns off and falls by 80 to
 110 mV as it turns on again: the divider's 124 kohm at that tap against the
 upper gates' capacitance is a time constant near a microsecond (W8), and 3 us
 after en vb2 is still 20 mV under its level before standby. The wake bench's
-output 1.9 us after en is within 0.05 dB of its level before standby at
+output 1.95 us after en is within 0.07 dB of its level before standby at
 ss_hot and ff_cold, so this tail does not reach the output row.

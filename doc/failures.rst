@@ -501,3 +501,18 @@ processes had loaded crashed all of them (exit codes -11 and -7, ``standby``
 and ``wake`` design runs). The Makefile moves the new library into place,
 which keeps the old file alive for running processes; copies by hand do the
 same now.
+
+A sign-off run over its 30 minutes
+----------------------------------
+The first ``.ci/run`` with standby and wake took 36 min 44 s on 8 cores. The
+wake bench ran 1.25 us of drive and started last, the model's drive ramp ran
+at 4 ps steps in the planted model fault too, and the longer hold added 2 us
+to every calibrating run. Eight workers instead of seven made every run
+slower (a pa run 415 to 538 s against 259 to 323 s), since the model bench's
+three decks and the stack's own configuration already add processes, so the
+macro stays on seven. The wake bench now reads 50 ns windows, its rows come
+first among the project's own, kfactor's operating point converges with a
+1e15 ohm shunt (181 to 139 s at tt), cal ends 2 us sooner, the ripple's drive
+starts 100 ns later, the model's ramp takes 8 ps steps (error_db 0.002 to
+0.015 dB at tt) and ``make test`` builds its prerequisites side by side. The
+run before the last two changes took 30 min 18 s.

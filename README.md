@@ -39,14 +39,14 @@ DAC's gate line is held at vcore so that no cell conducts, the latch's clock is 
 and the bench switches the references off; the gate bias divider, now 496 kohm, stays on
 and keeps the upper gates biased. The code is held through standby, so a wake needs no new
 search, and the output is back within 0.5 dB 2 us after en rises with the drive keyed
-1.85 us after en. A reset or an abandoned search in standby waits for en and a hold of
+1.9 us after en. A reset or an abandoned search in standby waits for en and a hold of
 twelve clocks. The board's input DC block is 33 pF, so the gate recharges in about a
 microsecond. Release 0.5 made the calibration hold on silicon: six exact 1:50 replica
 copies behind dummy fingers, one search on each with the latch inputs exchanged on
 alternate searches, the mean applied to a quarter LSB, the DAC cut from the gate feed
 during the searches, and reset taken through a synchroniser.
 The figures come from `signoff run signoff/napstak.toml` in `.ci/run` on a fresh clone of the
-release 0.6 sources (commit @COMMIT@, 2026-12-21, the run behind the datasheet), through the bench
+release 0.6 sources (commit 28bb787, 2026-12-21, the run behind the datasheet), through the bench
 named in each row. The limits are the specification's, or the project's own where the row says so.
 The Source column says what was simulated: "extracted" is the macro with pa_stack and replica
 extracted from their layouts (capacitance only) and the bias DAC, gate bias divider, copy
@@ -55,34 +55,42 @@ runs; "logic" is the RTL or its layout.
 
 | Figure | Limit | tt | Worst other corner | Bench | Source |
 |---|---|---|---|---|---|
-| Output power at 2.45 GHz | at least 16 dBm | 18.08 dBm | 16.21 dBm at ss_hot | pa | extracted |
-| Drain efficiency at 2.45 GHz | at least 30 % | 44.4 % | 38.0 % at ss_hot | pa | extracted |
-| Output power at 2.2 and 2.7 GHz | at least 15 dBm | 18.11, 17.25 dBm | tt only | pa | extracted |
-| Drain efficiency at 2.2 and 2.7 GHz | at least 25 % | 45.1, 37.8 % | tt only | pa | extracted |
-| Peak Vds of any device | at most 2.0 V | 1.71 V (M4) | 1.97 V (M3) at ff_cold | pa | extracted |
-| Peak Vgd of any device | at most 2.0 V | 1.58 V (M1) | 1.83 V (M1) at ff_hot | pa | extracted |
-| Supply power, vpa and vcore | at most 240 mW | 145.6 mW | tt only | pa | extracted |
-| Output of the calibrated macro at tt | at least 16 dBm | 18.08 dBm | tt only | pa | extracted |
-| Least well reverse bias | at least 0 V | 0.142 V | 0.109 V at ff_cold | pa | extracted |
-| Power change over the last 100 ns | at most 0.1 dB | 0.011 dB | 0.016 dB at ss_hot | pa | extracted |
-| Quiescent current, calibrated | 9 to 11 mA | 10.16 mA | 9.85 to 10.25 mA | cal | extracted |
-| Same, 20 mismatch samples | 9 to 11 mA | 9.71 to 10.20 mA | tt only | cal | extracted |
-| Quiescent current at the reset code | printed | 11.01 mA | 8.24 to 15.47 mA | cal | extracted |
-| Spread before calibration, sigma/mean of 20 samples | printed | 2.49 % | tt only | cal | extracted |
-| Spur from 20 mV, 40 MHz ripple | at most -40 dBc | -53.3 dBc | tt only | ripple | extracted |
-| Model against the macro, output at 6 dBm | at most 0.5 dB | 0.027 dB | tt only | model | model and extracted |
-| Two-tone output at -25 dBc IMD3 (stretch) | at least 11 dBm | 14.38 dBm | tt only | model | model |
-| Stability factor K, 0.1 to 10 GHz (stretch) | above 1 | 2.97 | 1.84 at ss_cold | kfactor | extracted |
-| Worst S11, 2.2 to 2.7 GHz (project's own) | at most -10 dB | -14.9 dB | -13.7 dB at ss_hot | kfactor | extracted |
-| Gate capacitor oxide, peak (project's own) | at most 2.0 V | 1.76 V | 1.99 V at ff_cold | pa | extracted |
-| Gate capacitor, least gate-to-bulk (stretch) | at least 0.9 V | 0.95 V | 0.90 V at ss_hot | pa | extracted |
+| Output power at 2.45 GHz | at least 16 dBm | 18.02 dBm | 16.10 dBm at ss_hot | pa | extracted |
+| Drain efficiency at 2.45 GHz | at least 30 % | 44.4 % | 37.8 % at ss_hot | pa | extracted |
+| Output power at 2.2 and 2.7 GHz | at least 15 dBm | 17.98, 17.26 dBm | tt only | pa | extracted |
+| Drain efficiency at 2.2 and 2.7 GHz | at least 25 % | 44.8, 37.9 % | tt only | pa | extracted |
+| Peak Vds of any device | at most 2.0 V | 1.70 V (M4) | 1.96 V (M3) at ff_cold | pa | extracted |
+| Peak Vgd of any device | at most 2.0 V | 1.53 V (M1) | 1.78 V (M1) at ff_hot | pa | extracted |
+| Supply power, vpa and vcore | at most 240 mW | 143.5 mW | tt only | pa | extracted |
+| Output of the calibrated macro at tt | at least 16 dBm | 18.02 dBm | tt only | pa | extracted |
+| Least well reverse bias | at least 0 V | 0.143 V | 0.111 V at ff_cold | pa | extracted |
+| Power change over the last 100 ns | at most 0.1 dB | 0.024 dB | 0.031 dB at ss_hot | pa | extracted |
+| Quiescent current, calibrated | 9 to 11 mA | 10.10 mA | 9.92 to 10.23 mA | cal | extracted |
+| Same, 20 mismatch samples | 9 to 11 mA | 9.83 to 10.22 mA | tt only | cal | extracted |
+| Quiescent current at the reset code | printed | 11.63 mA | 8.60 to 16.63 mA | cal | extracted |
+| Spread before calibration, sigma/mean of 20 samples | printed | 2.03 % | tt only | cal | extracted |
+| Spur from 20 mV, 40 MHz ripple | at most -40 dBc | -52.3 dBc | tt only | ripple | extracted |
+| Model against the macro, output at 6 dBm | at most 0.5 dB | 0.016 dB | tt only | model | model and extracted |
+| Two-tone output at -25 dBc IMD3 (stretch) | at least 11 dBm | 14.41 dBm | tt only | model | model |
+| Stability factor K, 0.1 to 10 GHz (stretch) | above 1 | 3.21 | 2.02 at ss_cold | kfactor | extracted |
+| Worst S11, 2.2 to 2.7 GHz (project's own) | at most -10 dB | -13.1 dB | -12.2 dB at ss_hot | kfactor | extracted |
+| Gate capacitor oxide, peak (project's own) | at most 2.0 V | 1.75 V | 1.98 V at ff_cold | pa | extracted |
+| Gate capacitor, least gate-to-bulk (stretch) | at least 0.9 V | 0.95 V | 0.91 V at ss_hot | pa | extracted |
 | Worst replica copy a finger against M1, stress model (project's own) | at most 0.5 % | 0.41 % | 0.31 % at ff_hot | finger_stress | extracted |
 | Same, every corner (stretch) | at most 0.5 % | 0.41 % | 1.10 % at ss_cold (missed) | finger_stress | extracted |
+| Current from vpa in standby (project's own; stretch at the other corners) | at most 10 uA | 7.38 uA | 8.85 uA at ff_hot | standby | extracted |
+| Current from vcore in standby (same) | at most 5 uA | 0.053 uA | 0.61 uA at ff_hot | standby | extracted |
+| DC Vds and abs(Vgd) of any device in standby (project's own) | at most 2.0 V | 1.76 V (M1) | 1.96 V (M1) at ff_hot | standby | extracted |
+| Quiescent current 2.5 us after a wake at the held code (project's own) | 9 to 11 mA | 10.06 mA | 9.88 to 10.19 mA | standby | extracted |
+| Quiescent current after a calibration released in standby (project's own) | 9 to 11 mA | 10.10 mA | 9.93 to 10.24 mA | standby | extracted |
+| Wake time, output within 0.5 dB, drive keyed 1.9 us after en (project's own) | at most 2 us | ss_hot and ff_cold only | 1.95 us at ss_hot and at ff_cold | wake | extracted |
+| Peak Vds and abs(Vgd) with the drive keyed 1.9 us after en (project's own) | at most 2.0 V | ss_hot and ff_cold only | 1.98 V (Vds) and 1.67 V (Vgd) at ff_cold | wake | extracted |
+| Peak abs(Vgd) with 6 dBm in standby, forbidden (stretch) | at most 2.0 V | ff_cold and ss_cold only | 2.49 V at ff_cold (missed) | standby_drive | extracted |
 | Failures of the logic's testbench | 0 | 0 | no corner | logic | logic, Verilator |
 | Outputs unknown after reset | 0 | 0 | no corner | logic_reset | logic, Icarus |
 | DRC and routing violations of the logic's layout | 0 | 0 | no corner | flow | logic, OpenROAD |
-| Setup slack at 4 MHz, slow and fast | at least 0 ns | 22.4, 23.9 ns | no corner | flow | logic, OpenROAD |
-| Hold slack, slow and fast | at least 0 ns | 0.53, 0.13 ns | no corner | flow | logic, OpenROAD |
+| Setup slack at 4 MHz, slow and fast | at least 0 ns | 22.2, 23.8 ns | no corner | flow | logic, OpenROAD |
+| Hold slack, slow and fast | at least 0 ns | 0.52, 0.12 ns | no corner | flow | logic, OpenROAD |
 | Derate applied | at least 5 % | 5.0 % | no corner | flow | logic, OpenROAD |
 | Area of the stack with its gate capacitors | printed | 75,941 um2 | | layout | drawn |
 | Area of the replica | printed | 8,117 um2 | | layout | drawn |
@@ -94,8 +102,9 @@ The calibration's own design runs (design review, release 0.5): over 300 mismatc
 trial's vb1 lies within 0.05 LSB of its settled value at the latch edge at the five locked corners
 (`cal_settle`), against 1.4 to 2.3 LSB with the feed closed at release 0.4's 1 MHz clock.
 
-The binding rows hold at every locked corner with thin margins: 0.21 dB of output at ss_hot and
-33 mV of Vds at ff_cold. The plan's own margins (16.3 dBm, 1.9 V with the four shares within
+The binding rows hold at every locked corner with thin margins: 0.10 dB of output at ss_hot (0.21
+dB in release 0.5; the 33 pF DC block and the divider cost about 0.1 dB there) and 43 mV of Vds
+at ff_cold. The plan's own margins (16.3 dBm, 1.9 V with the four shares within
 10 %) are not reached. With the capacitor corner taken out of the sharing, ss_hot output still
 trades against stress at 3.6 V, and a stack that saturates at ss_hot swings about 3.8 V at its
 drain at 3.6 V, which is about 1.95 V a device even when shared perfectly (design review,
@@ -110,7 +119,7 @@ below -25 dBc, but that margin is the spacing of its drive grid, not the hump's 
 review, R27); the model's repair comes with release 0.9. The flow takes sar_cal through the stock
 OpenROAD flow on sky130hd at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries
 with a 5 % derate at the 4 MHz calibration clock, and the highest clock at which setup still holds
-on its register paths at the slow corner is 67 MHz.
+on its register paths at the slow corner is 71.3 MHz.
 
 Each drawn block also has its own configuration. `signoff run signoff/pa_stack.toml` runs the
 stack extracted at tt, ss_hot and ff_cold, and `signoff run signoff/replica.toml` runs the
@@ -129,8 +138,11 @@ runs the macro at tt into a 2:1 load at four phases; `make cal300` calibrates 30
 samples at tt and `make cal100_ff_hot` 100 at ff_hot; `make terms` measures each term of the
 calibration budget on its own. On the release 0.5 sources every bench of `make crossings`
 finished at all 31 cases and no row missed there (worst 16.21 dBm, 1.97 V, 9.76 to 10.31 mA, every
-trial within 0.048 LSB). The design review (doc/design_review.rst) gives the crossings table, the
-load-mismatch table, the comparison of gate capacitor candidates and the runs behind every fix.
+trial within 0.048 LSB). None of these design runs was repeated on the release 0.6 sources, whose
+standby and wake benches ran at the five locked corners only, and the crossings' worst output
+will have moved with the ss_hot corner's 0.1 dB. The design review (doc/design_review.rst) gives
+the crossings table, the load-mismatch table, the comparison of gate capacitor candidates and
+the runs behind every fix.
 
 The macro holds no feedback amplifier and no self-biased block. The DAC's mirror runs from the
 bench's ibias and the upper gate biases come from a resistor divider, so no start-up or loop
@@ -159,14 +171,28 @@ CPU time of one ngspice run, from the start and end of its run folder in CI's ru
 release 0.6 sources (so with the other runs sharing the machine), and for the model as its
 own bench prints it (cpu_s, its three decks side by side):
 
-@CPU_TABLE@
+| Bench | Run time, CI (s) | Runs in CI |
+|---|---|---|
+| pa | 255 to 344 | 7 |
+| cal | 63 to 73 (20 more mismatch samples) | 25 |
+| ripple | 438 | 1 |
+| kfactor | 172 to 219 | 5 |
+| standby | 42 to 69 | 5 |
+| wake | 215 to 251 | 2 |
+| standby_drive | 66 to 74 | 2 |
+| model (cpu_s over its three decks) | 744 | 1 |
 
 Every calibrating run pays six searches and a hold of twelve clocks, 12.75 us at the 4 MHz
 clock after the reset's release. The wake and standby-drive benches run RF only in short
 windows, and the model's drive ramp runs at steps of at most 8 ps (design review, release
 0.6).
 
-@CI_TIME@
+`.ci/run` took 24 minutes 56 s of wall time on 8 cores in a fresh clone of the release 0.6
+sources (commit 28bb787) with an empty HOME, and ended in SIGNOFF PASS for all three
+configurations. The macro's rows took 1,074 s and its five planted faults 311 s; the drawn
+blocks' configurations ran beside it on one core each (the stack's rows 1,108 s, the replica's
+144 s). Two earlier runs of the release 0.6 circuits took 36 min 44 s and 30 min 18 s (Design
+failures, "A sign-off run over its 30 minutes").
 
 ## Use
 
