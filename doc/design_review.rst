@@ -2593,3 +2593,13 @@ upper gates' capacitance is a time constant near a microsecond (W8), and 3 us
 after en vb2 is still 20 mV under its level before standby. The wake bench's
 output 1.95 us after en is within 0.07 dB of its level before standby at
 ss_hot and ff_cold, so this tail does not reach the output row.
+
+The ``wake`` decks of CI's run of commit 28bb787 at ss_hot and ff_cold were
+run the same way (build/waves06). When the drive returns 1.9 us after en, g1
+is within 4 mV of its level before standby at both corners, but vb2 is still
+35 to 36 mV low (1.493 against 1.529 V at ss_hot, 1.806 against 1.841 V at
+ff_cold). At ff_cold M3 takes 1.98 V in the first 15 ns of the returning drive
+and 1.97 V after it, against 1.96 V in the drive before standby; M1 and M2
+take less than before standby (1.72 to 1.77 and 1.74 to 1.86 V against 1.79
+and 1.83 V), as the low vb2 moves the share up the stack. At ss_hot no device
+passes 1.52 V. The drain d4 peaks at 7.11 V (ff_cold) and 5.23 V (ss_hot).
