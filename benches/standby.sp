@@ -5,8 +5,8 @@ napstak standby and wake, no RF: standby stress and currents, a calibration rele
 vvpa vpa 0 {vdd}
 vvcore vcore 0 {vcore}
 
-* The standby operating point needs a DC path at the DAC's held gate and cut
-* nodes, or ngspice falls back to a transient one that leaves the stack's
+* Without a DC path at every node the standby operating point of the whole
+* macro falls back to ngspice's transient one, which leaves the stack's
 * floating drains wherever its ramp did. 1e15 ohm to ground on every node
 * carries femtoamps, far below the stack's leakage.
 .option rshunt=1e15

@@ -473,16 +473,17 @@ board's DC block through the gate feed. With 100 pF the stack current took
 With the DAC restarting from vcore the current is within 2 % 1.45 to 1.84 us
 after en rises at the five corners (``standby``). It costs about 0.06 dB of
 output at ss_hot on the stack's block bench (``pa_stack_rf``, 16.34 to
-16.29 dBm) and 0.10 dB in the macro (``pa``, 16.21 to 16.11 dBm, together
-with the divider and hold changes).
+16.29 dBm) and 0.11 dB in the macro (``pa``, 16.21 dBm in release 0.5 to 16.10 dBm in
+CI's run of commit 28bb787, together with the divider and hold changes).
 
 A standby operating point that was not one
 ------------------------------------------
 The standby bench read M1's drain at 1.57 V at tt and 5 mV higher a
-microsecond later, against 1.76 V from a converged operating point. The DAC's
-held and cut nodes have no DC path, the operating point fell over to
-ngspice's transient one, and that left the stack's floating drains where its
-ramp did. The standby benches now set a 1e15 ohm shunt on every node, which
+microsecond later, against 1.76 V from a converged operating point (in the
+version that held the DAC's gate line, whose held and cut nodes had no DC
+path). The operating point fell over to ngspice's transient one, which left
+the stack's floating drains where its ramp did; the whole macro's standby
+operating point does so without the held line too. The standby benches now set a 1e15 ohm shunt on every node, which
 lets the operating point converge and carries femtoamps.
 
 An en fall that reached the search registers unsynchronised
