@@ -40,8 +40,6 @@ vvpa vpa 0 {vdd}
 vvcore vcore 0 {vcore}
 vfin fin_value 0 {fin}
 vrfstart rf_start_value 0 {rf_start}
-vtick tick 0 pulse(0 1 {rf_start} 4p 4p 0 8p)
-rtick tick 0 1k
 
 .control
 set num_threads=1

@@ -4,9 +4,6 @@ napstak output spur from 40 MHz ripple on the pad supply
 .include $ROOT/benches/board/testbed.spice
 vvpa vpa 0 sin({vdd} 20m 40e6)
 vvcore vcore 0 {vcore}
-vtick tick 0 pulse(0 1 {rf_start} 4p 4p 0 8p)
-rtick tick 0 1k
-
 .control
 set num_threads=1
 save v(load) v(fin_value) v(done) v(vcore)

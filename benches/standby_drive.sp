@@ -12,10 +12,6 @@ vvcore vcore 0 {vcore}
 * carries femtoamps, far below the stack's leakage.
 .option rshunt=1e15
 
-* Breakpoints every 4 ps from the RF start, as in the pa bench.
-vtick tick 0 pulse(0 1 {rf_start} 4p 4p 0 8p)
-rtick tick 0 1k
-
 * The macro is in standby from time zero with its gate at vss, and 6 dBm is
 * applied at 0.5 us. The peaks are taken over the last 50 ns of 0.15 us of
 * drive, and over the whole drive, whose first 100 ns hold the worst.

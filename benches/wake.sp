@@ -18,14 +18,6 @@ vvcore vcore 0 {vcore}
 vwake wake_value 0 {en_rise}
 vrestart restart_value 0 {rf_restart}
 
-* Breakpoints every 8 ps while the drive is on hold the step there. The
-* output is compared only with the same run's, so half the pa bench's density
-* serves; the stress peaks lean low by a few millivolts against it.
-vtick1 tick1 0 pulse(0 1 {rf_start} 8p 8p 0 16p 3800)
-rtick1 tick1 0 1k
-vtick2 tick2 0 pulse(0 1 {rf_restart} 8p 8p 0 16p 6800)
-rtick2 tick2 0 1k
-
 .control
 set num_threads=1
 save v(load) v(done) v(vcore) v(fin_value) v(wake_value) v(restart_value)
