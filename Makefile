@@ -124,7 +124,7 @@ lint:
 	verilator --lint-only -Wall --top-module sar_cal_cosim $(RTL)
 
 pytest:
-	$(PYTHON) -m pytest -q tests/model
+	$(PYTHON) -m pytest -q tests/model tests/benches
 	PYTHONPATH=layout $(PYTHON) -m pytest -q tests/layout
 
 # WHOLE SIGN-OFF
