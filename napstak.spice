@@ -7,7 +7,7 @@
 + code5 code4 code3 code2 code1 code0 half quarter sel1 sel2 sel3 sel4 sel5 sel6 swap isolate
 xstack rf_out rf_in feed vb2 vb3 vb4 vpa vss source_sense vc2 vc3 vc4 pa_stack
 xgates vpa vss vb2 vb3 vb4 vc2 vc3 vc4 gate_bias
-xdac vcore vss ibias code0 code1 code2 code3 code4 code5 half quarter isolate en vb1 feed bias_dac
+xdac vcore vss ibias code0 code1 code2 code3 code4 code5 half quarter isolate en vb2 vb1 feed bias_dac
 xselect vcore vss vb1 sel1 sel2 sel3 sel4 sel5 sel6 gr1 gr2 gr3 gr4 gr5 gr6 replica_select
 xreplica vcore vpa vss gr1 gr2 gr3 gr4 gr5 gr6 vb2 iref sense ref source_sense replica
 xswap vcore vss swap sense ref inp inn latch_swap

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path.cwd()))
 
-from model.simulation import SimulationError, figure, figures, prepare, run  # noqa: E402
+from model.simulation import SimulationError, corner_from, figure, figures, prepare, run  # noqa: E402
 
 TEMPERATURES = (-40.0, 85.0)     # the specification's range, C
 PAD_SUPPLIES = (3.0, 3.6)        # V
@@ -82,14 +82,9 @@ def summary(results):
 
 def main():
     try:
-        root = Path.cwd()
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-        pad_supply = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"held_setting: the corner is not given ({error})", file=sys.stderr)
+        root, folder, header, netlist, pad_supply, temperature = corner_from(os.environ)
+    except SimulationError as error:
+        print(f"held_setting: {error}", file=sys.stderr)
         return 2
 
     conditions = cases(temperature, pad_supply)

@@ -1,4 +1,4 @@
-.subckt bias_dac vcore vss ibias d0 d1 d2 d3 d4 d5 half quarter isolate en vb1 feed
+.subckt bias_dac vcore vss ibias d0 d1 d2 d3 d4 d5 half quarter isolate en vb2 vb1 feed
 
 * MIRROR
 * Junction areas and perimeters are first estimates, 0.29 w and 2 (w + 0.58 nf).
@@ -64,12 +64,20 @@ XONQ vb1 quarter_n tq vcore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 XOFFQ vss quarter tq vcore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 
 * OFFSET CELL
-XSO to ibias vcore vcore sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=4 mult=4   $ sets code 0 at 4 units
-XONO vb1 vss to vcore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 m=4 mult=4   $ always on, matches the switch drop
+XSO to ibias vcore vcore sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=20 mult=20   $ 20 units, so the corners land near code 32
+XONO vb1 vss to vcore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 m=20 mult=20   $ always on, matches the switch drop
 
 * OUTPUT LOAD
-XRL vb1 dgate vss sky130_fd_pr__res_high_po w=2 l=5.6   $ level shift above the diode
-XMD dgate dgate vss vss sky130_fd_pr__nfet_01v8 w=32 nf=8 l=0.25 ad=9.28 as=9.28 pd=73.3 ps=73.3   $ M1's finger and L at a quarter of its density
+* The diode runs near M1's own density, so the code trims a mirror and the
+* setting holds its current as the die's temperature and pad supply move.
+* The shunt's current falls as the die warms, which leaves the diode more of
+* the code's current when hot; that cancels the level shift and the higher
+* drain that M1 sees against the diode. M1's drain follows vb2, so the sink,
+* gated from vb2, takes more of the code's current at a higher pad supply.
+XRL vb1 dgate vss sky130_fd_pr__res_high_po w=2 l=1.4   $ small level shift, keeps the LSB near 5 %
+XRSH dgate vss vss sky130_fd_pr__res_high_po_0p35 l=10   $ about 11 kohm, most of the code's current at the diode's Vgs
+XSK dgate vb2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=7 ad=0.15 as=0.15 pd=2.16 ps=2.16   $ a few uA, long so its current follows vb2 gently
+XMD dgate dgate vss vss sky130_fd_pr__nfet_01v8 w=8 nf=2 l=0.25 ad=2.32 as=2.32 pd=18.32 ps=18.32   $ M1's finger and L, 1:100 of M1
 C_vb1 vb1 vss 100f   $ wire estimate
 
 * FEED SWITCH

@@ -517,3 +517,32 @@ first among the project's own, kfactor's operating point converges with a
 starts 100 ns later, the model's ramp takes 8 ps steps (error_db 0.002 to
 0.015 dB at tt) and ``make test`` builds its prerequisites side by side. The
 run before the last two changes took 30 min 18 s.
+
+A held setting that lost its current as the die warmed
+-------------------------------------------------------
+The setting found at start-up is held until the next reset, but the bias DAC
+put a level shift of about 0.1 V (its 5.6 um load resistor) on top of a diode
+at a quarter of M1's density. That shift barely moves with temperature, while
+the gate-voltage difference that it stands for grows as the die warms, so at a
+held code the stack lost about a fifth of its current from -40 to 85 C. At
+ss_hot a die calibrated at -40 C (setting 31.5 LSB) idled at 8.24 mA at 85 C
+and gave 15.90 dBm, 15.88 dBm with the calibration at 3.6 V (``held_setting``
+at 1 ps steps and 250 ns of drive, on the release 0.6 DAC). The pad supply
+moved it too, because M1's drain follows vb2 and the DAC does not: a setting
+found at 3.6 V lost about 5 % at 3.0 V (design review, release 0.7). The
+diode now runs near M1's own density with a short level shift, a shunt
+resistor across the diode takes more current when cold, and a long nfet gated
+from vb2 takes more when the pad supply is high.
+
+Breakpoint trains that set no breakpoints
+-----------------------------------------
+The RF benches forced small steps with a pulse source of zero width, which
+ngspice 45 turns into breakpoints only at its first edges, so the drive ran at
+the simulator's own steps: 6.25 ps on average at ss_hot (40,132 points over
+251 ns of the pa bench, a design run). A pulse with equal rise, width and fall
+does set every edge, but each breakpoint costs about four short steps. The
+trains are gone and the benches say which steps they take. At those steps the
+pa bench reads the output at ss_hot about 0.07 dB above a run at 2 ps steps
+(16.08 against 16.01 dBm on the same setting). The held-setting bench runs
+at a fixed 2 ps maximum step, where halving the step moved the output by
+0.005 dB.

@@ -8,7 +8,7 @@ import numpy as np
 
 from .amplifier import source_amplitude
 from .fit import FitError, fit_amplifier, ramp_points, transfer
-from .simulation import SimulationError, bias_points, figure, prepare, run_all, waveforms
+from .simulation import SimulationError, bias_points, corner_from, figure, prepare, run_all, waveforms
 from .twotone import output_at_imd3
 
 FREQUENCY = 2.45e9
@@ -63,13 +63,9 @@ def analyse(folder, bias_log, macro_log, vpa):
 
 def main():
     try:
-        root = Path.cwd()
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vpa = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"model: the corner is not given ({error})", file=sys.stderr)
+        root, folder, header, netlist, vpa, _ = corner_from(os.environ)
+    except SimulationError as error:
+        print(f"model: {error}", file=sys.stderr)
         return 2
 
     try:

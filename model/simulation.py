@@ -57,6 +57,18 @@ def prepare(deck, root, header, netlist, folder):
     return runnable
 
 
+# CORNER
+
+def corner_from(environment):
+    """Project root, run folder, header, netlist, pad supply and temperature of a command bench's corner."""
+    try:
+        return (Path.cwd(), Path(environment["SIGNOFF_DIR"]), environment["SIGNOFF_HEADER"],
+                environment["SIGNOFF_NETLIST"], float(environment["SIGNOFF_VDD"]),
+                float(environment["SIGNOFF_TEMP"]))
+    except (KeyError, ValueError) as error:
+        raise SimulationError(f"the corner is not given ({error})") from error
+
+
 # RUNS
 
 def run(deck, folder, marker):

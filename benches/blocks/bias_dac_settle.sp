@@ -23,7 +23,8 @@ rd5 d5s d5 1k
 rhalf halfs half 1k
 rquarter quarters quarter 1k
 
-xdac vcore 0 ibias d0 d1 d2 d3 d4 d5 half quarter 0 vcore vb1 feed bias_dac
+vvb2 vb2 0 1.72   $ the divider's upper-gate tap at 3.3 V
+xdac vcore 0 ibias d0 d1 d2 d3 d4 d5 half quarter 0 vcore vb2 vb1 feed bias_dac
 
 * MAIN GATE STAND-IN
 xrfeed feed g1 0 sky130_fd_pr__res_high_po w=1 l=15

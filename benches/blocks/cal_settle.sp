@@ -16,7 +16,7 @@ vvcore vcore 0 {vcore}
 * feed, so the stack is left out; its Kelvin strap stays. Code n of copy k is
 * held from sweep_start + (64 (k - 1) + n) dwell on, and bit edges are eased
 * over 2 ns by the RC at each input.
-xdac_s vcore 0 ibias_s d0_s d1_s d2_s d3_s d4_s d5_s 0 0 vcore vcore vb1_s feed_s bias_dac
+xdac_s vcore 0 ibias_s d0_s d1_s d2_s d3_s d4_s d5_s 0 0 vcore vcore vb2_s vb1_s feed_s bias_dac
 xgates_s vpa 0 vb2_s vb3_s vb4_s vc2_s vc3_s vc4_s gate_bias
 xselect_s vcore 0 vb1_s sel1_s sel2_s sel3_s sel4_s sel5_s sel6_s gr1_s gr2_s gr3_s gr4_s gr5_s gr6_s
 + replica_select

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.simulation import SimulationError, bias_points, figure, run, waveforms
+from model.simulation import SimulationError, bias_points, corner_from, figure, run, waveforms
 
 
 def write(path, text):
@@ -78,3 +78,23 @@ def test_run_fails(tmp_path, body):
     write(tmp_path/"deck.sp", f"broken\n{body}.end\n")
     with pytest.raises(SimulationError):
         run(tmp_path/"deck.sp", tmp_path, "half")
+
+
+def test_corner_read(tmp_path):
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice",
+                   "SIGNOFF_VDD": "3.0", "SIGNOFF_TEMP": "85"}
+    _, folder, header, netlist, vdd, temperature = corner_from(environment)
+    assert (folder, header, netlist, vdd, temperature) == (tmp_path, "h.spice", "n.spice", 3.0, 85.0)
+
+
+@pytest.mark.parametrize("change", [{"SIGNOFF_TEMP": None}, {"SIGNOFF_VDD": "3,0"}])
+def test_corner_missing_or_garbled(tmp_path, change):
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice",
+                   "SIGNOFF_VDD": "3.0", "SIGNOFF_TEMP": "85"}
+    for key, value in change.items():
+        if value is None:
+            del environment[key]
+        else:
+            environment[key] = value
+    with pytest.raises(SimulationError):
+        corner_from(environment)
