@@ -13,6 +13,7 @@ PAD_SUPPLIES = (3.0, 3.6)        # V
 BITS = ("code5", "code4", "code3", "code2", "code1", "code0", "half", "quarter")
 STEP = "2p"                      # halving it moves the output by less than 0.01 dB at ss_hot
 DRIVE = "400n"
+WORKERS = 2                      # ngspice runs side by side, one thread each
 
 
 def far_end(value, ends):
@@ -89,7 +90,7 @@ def main():
 
     conditions = cases(temperature, pad_supply)
     try:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(conditions)) as pool:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
             futures = {name: pool.submit(run_case, name, calibration, root, header, netlist, folder)
                        for name, calibration in conditions.items()}
             results = {name: future.result() for name, future in futures.items()}
