@@ -25,7 +25,7 @@ save v(load) i(vchoke) v(vpa) i(vvpa) v(vcore) i(vvcore) v(fin_value) v(rf_start
 + v(xtop.xanalog.xstack.c2_b) v(xtop.xanalog.xstack.c3_1) v(xtop.xanalog.xstack.c3_2) v(xtop.xanalog.xstack.c3_3) v(xtop.xanalog.xstack.c3_b)
 + v(xtop.xanalog.xstack.c4_1) v(xtop.xanalog.xstack.c4_2) v(xtop.xanalog.xstack.c4_3) v(xtop.xanalog.xstack.c4_4) v(xtop.xanalog.xstack.c4_5) v(xtop.xanalog.xstack.c4_b)
 * The RF part runs at the simulator's own steps, about 6 ps at ss_hot, where
-* the output reads about 0.1 dB above a run at 2 ps steps (held_setting runs
+* the output reads about 0.07 dB above a run at 2 ps steps (held_setting runs
 * at 2 ps).
 tran 5n 18.451u
 

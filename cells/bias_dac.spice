@@ -75,7 +75,7 @@ XONO vb1 vss to vcore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16
 * drain that M1 sees against the diode. M1's drain follows vb2, so the sink,
 * gated from vb2, takes more of the code's current at a higher pad supply.
 XRL vb1 dgate vss sky130_fd_pr__res_high_po w=2 l=1.4   $ small level shift, keeps the LSB near 5 %
-XRSH dgate vss vss sky130_fd_pr__res_high_po_0p35 l=10   $ about 11 kohm, most of the code's current at the diode's Vgs
+XRSH dgate vss vss sky130_fd_pr__res_high_po_0p35 l=10   $ about 12 kohm, most of the code's current at the diode's Vgs
 XSK dgate vb2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=7 ad=0.15 as=0.15 pd=2.16 ps=2.16   $ a few uA, long so its current follows vb2 gently
 XMD dgate dgate vss vss sky130_fd_pr__nfet_01v8 w=8 nf=2 l=0.25 ad=2.32 as=2.32 pd=18.32 ps=18.32   $ M1's finger and L, 1:100 of M1
 C_vb1 vb1 vss 100f   $ wire estimate

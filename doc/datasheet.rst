@@ -13,10 +13,13 @@ continuous class-F, with the second harmonic reactive and the third open.
 At start-up the macro calibrates its own quiescent current. Six 1:50 replicas
 of the two lower devices, a StrongARM latch and a 6-bit successive-approximation
 search, run once on each replica, set the bottom-gate bias through a current
-DAC to the mean of the six codes, so the stack idles at 10 mA at any corner.
-The calibration takes 51 cycles of the 4 MHz clock after the reset is released
-and then holds its setting until the next reset, through any number of
-standbys. With en low the macro draws about 7 uA from vpa and well under 1 uA
+DAC to the mean of the six codes, so the stack idles at 10 mA at any corner,
+at the temperature and pad supply where it calibrated. The calibration takes
+51 cycles of the 4 MHz clock after the reset is released and then holds its
+setting until the next reset, through any number of standbys. The held
+setting does not follow later changes of temperature or supply, but the DAC's
+load keeps the idle current near 10 mA as they move (8.85 to 10.66 mA on
+settings carried across the ranges at ss_hot and ff_cold, Held setting). With en low the macro draws about 7 uA from vpa and well under 1 uA
 from vcore, and it comes back at its held setting within 2 us of en rising.
 
 Ports
@@ -131,8 +134,8 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one whole sign-off run of the release 0.6
-sources (``signoff run signoff/napstak.toml`` in CI's ``.ci/run`` on a fresh
-clone of commit 28bb787, 2026-12-21), with pa_stack and the replica extracted
+sources with the held-setting bias DAC (``signoff run signoff/napstak.toml``
+in CI's ``.ci/run`` on a fresh clone of commit dac4c86, 2026-12-22), with pa_stack and the replica extracted
 from their layouts (capacitance only, the deep n-well junctions at the kit's
 diode capacitance at their bias, sa, sb and sd from the drawn diffusion) and
 the bias DAC, gate bias divider, copy switches, latch swap and latch as
@@ -152,11 +155,11 @@ figures are at 6 dBm available and 2.45 GHz.
      - Limit
      - Unit
    * - Output power
-     - 18.02
+     - 18.00
      - 19.39
      - 16.10
-     - 19.78
-     - 18.54
+     - 19.77
+     - 18.53
      - >= 16
      - dBm
    * - Drain efficiency
@@ -192,35 +195,35 @@ figures are at 6 dBm available and 2.45 GHz.
      - <= 2.0
      - V
    * - Supply power, vpa and vcore
-     - 143.5
-     - 177.4
+     - 143.1
+     - 177.3
      - 108.5
-     - 187.4
-     - 166.1
+     - 187.0
+     - 165.7
      - <= 240 at tt
      - mW
    * - Quiescent current, calibrated
-     - 10.10
-     - 9.92
-     - 10.20
-     - 10.23
-     - 10.20
+     - 9.91
+     - 10.00
+     - 10.24
+     - 10.06
+     - 10.09
      - 9 to 11
      - mA
    * - Quiescent current at the reset code
-     - 11.63
-     - 15.06
-     - 8.60
-     - 16.63
-     - 9.74
+     - 12.39
+     - 14.08
+     - 9.38
+     - 15.63
+     - 11.00
      -
      - mA
    * - Final setting, code with half and quarter cells
-     - 29.5
-     - 24.5
-     - 36.5
+     - 27.5
+     - 25.5
+     - 34.5
      - 23.5
-     - 33.5
+     - 30.5
      -
      - LSB
    * - Worst S11, 2.2 to 2.7 GHz
@@ -232,11 +235,11 @@ figures are at 6 dBm available and 2.45 GHz.
      - <= -10
      - dB
    * - Least stability factor K, 0.1 to 10 GHz
+     - 3.30
+     - 2.00
      - 3.21
-     - 2.02
-     - 3.23
-     - 2.58
-     - 4.46
+     - 2.64
+     - 4.53
      - > 1 (goal)
      -
    * - Worst replica copy's current a finger against M1's
@@ -255,20 +258,23 @@ corner is paired with the capacitor corner that hurts it.
 
 At tt we also measured:
 
-- Output power 17.98 and 17.26 dBm at 2.2 and 2.7 GHz, with drain efficiency 44.8 and 37.9 %
+- Output power 17.96 and 17.24 dBm at 2.2 and 2.7 GHz, with drain efficiency 44.7 and 37.9 %
   (limits 15 dBm and 25 %).
 - S11 of -13.1, -16.5 and -16.5 dB at 2.2, 2.45 and 2.7 GHz.
 - Spur from 20 mV of 40 MHz ripple on vpa: -52.3 dBc (limit -40 dBc).
-- Calibrated quiescent current over 20 mismatch samples: 9.83 to 10.22 mA, 1.08 % sigma over mean. Before
-  calibration the same samples spread 2.03 %. Over 300 samples at tt
+- Calibrated quiescent current over 20 mismatch samples: 9.80 to 10.24 mA, 1.09 % sigma over mean. Before
+  calibration the same samples spread 3.12 %. Over 300 samples at tt
   (``make cal300``, release 0.5 sources, not rerun) the calibrated spread was
   1.22 % against 2.20 % before calibration, and over 100 samples at ff_hot
   (``make cal100_ff_hot``, same) 1.22 %.
 - Every deep n-well junction stays at least 0.111 V reverse-biased over the
-  whole run (ff_cold), and the output settles within 0.031 dB (ss_hot).
+  whole run (ff_cold), and the output settles within 0.029 dB (ss_hot).
 
 The margins on the binding rows are thin: 0.10 dB of output at ss_hot and
-43 mV of Vds at ff_cold.
+43 mV of Vds at ff_cold. The pa bench drives the stack at the simulator's own
+steps, about 6 ps at ss_hot, where it reads about 0.07 dB above a run at
+2 ps steps on the same setting (16.01 dBm, a design run of the held-setting
+deck), so at ss_hot the output's real margin is a few hundredths of a dB.
 
 Behavioural model
 -----------------
@@ -297,23 +303,23 @@ macro's own extracted ``pa`` run.
      - Limit
      - Unit
    * - Model against the calibrated macro, output at 6 dBm
-     - 0.016
+     - 0.039
      - <= 0.5
      - dB
    * - Total output of two tones at -25 dBc IMD3
-     - 14.41
+     - 14.27
      - >= 11 (goal)
      - dBm
    * - Knee Vk of the supply pushing
-     - 1.04
+     - 1.06
      -
      - V
    * - Phase pushing
-     - 12.7
+     - 13.0
      -
      - deg/V
 
-The phase pushing was 3.9 deg/V in release 0.5. The model reads its supply
+The phase pushing was 3.9 deg/V in release 0.5 and 12.7 deg/V in release 0.6. The model reads its supply
 step 150 ns after the step, and the taps of the divider, now 3.3 times its
 former resistance, follow vpa with time constants near a microsecond, so
 they have not caught up by then; this was not separated further. The ramp
@@ -321,7 +327,7 @@ runs at steps of at most 8 ps (4 ps before), which moved the model's output
 by 0.013 dB at tt.
 
 Below the crossing, the gain's expansion puts a hump in the IMD3 curve. The
-model bench reports it 0.071 dB below -25 dBc, but that margin is the spacing
+model bench reports it 0.191 dB below -25 dBc, but that margin is the spacing
 of the bench's 400-point drive grid, not the hump's height (design review,
 third round, R27). The model's margin is taken off the grid with the model's
 repair in release 0.9.
@@ -348,8 +354,17 @@ trial bit. On alternate searches the latch inputs are exchanged and its
 decision inverted, so the latch offset enters three searches with each sign.
 After the sixth search the logic applies the mean of the six codes plus half an
 LSB, rounded to a quarter LSB through the half and quarter cells, closes the
-feed switch, deselects the replicas and raises done. One LSB is about 5 % of
-Iq at tt.
+feed switch, deselects the replicas and raises done. One LSB is 4.7 % of Iq
+at tt (``bias_dac_span``, a design run).
+
+The DAC's output load sets vb1 from the code's current. A diode-connected
+nfet_01v8 with M1's finger and L, 1:100 of M1, runs near M1's own current
+density under a short res_high_po level shift, so the code trims what is in
+effect a current mirror. A res_high_po shunt across the diode and a long nfet
+gated from vb2 each take part of the code's current. The shunt takes more when
+the die is cold and the nfet more when the pad supply is high, so they offset
+the level shift and M1's drain, which follows vb2. The offset cell carries 20
+units, so the corners land between 23.5 and 34.5 LSB.
 
 .. list-table::
    :header-rows: 1
@@ -385,6 +400,44 @@ of the 250 ns period with the port budgets, hold slack 0.52 ns (slow) and 0.12 n
 derate, and a highest clock of 71.3 MHz for the register paths at the slow
 corner.
 
+Held setting
+~~~~~~~~~~~~
+
+The calibration sets 10 mA at the temperature and pad supply where it runs,
+and the setting then holds until the next reset. It does not follow later
+changes of temperature or supply, but the DAC's load keeps the idle current
+near 10 mA as they move. The ``held_setting`` bench calibrates the macro, with
+its logic, at the far end of the temperature range, of the pad supply range,
+or of both, and then drives the held setting at the corner at a 2 ps maximum
+step for 400 ns. In the same sign-off run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Calibrated at
+     - ss_hot (85 C, 3.0 V): Iq, output
+     - ff_cold (-40 C, 3.6 V): Iq, peak Vds
+     - Limit
+   * - The far temperature, the corner's pad supply
+     - 10.66 mA, 16.07 dBm
+     - 8.85 mA, 1.95 V
+     - >= 16 dBm, <= 2.0 V
+   * - The far temperature and the far pad supply
+     - 10.66 mA, 16.07 dBm
+     - 9.45 mA, 1.95 V
+     - >= 16 dBm, <= 2.0 V
+   * - The corner's temperature, the far pad supply
+     - 9.82 mA, 16.02 dBm
+     - 10.06 mA, 1.95 V
+     - >= 16 dBm, <= 2.0 V
+
+Peak abs(Vgd) stays at or below 1.74 V in every case at ff_cold. The held
+current rises with temperature at the slow corner and falls slightly with it
+at the fast one. It also follows ibias (hand calculation, design review,
+held setting), which the rules under Standby and wake bound. A reset restores
+10 mA at the present conditions.
+
 Standby and wake
 ----------------
 
@@ -414,8 +467,8 @@ standby waits for en the same way.
      - <= 10 at tt
      - uA
    * - Current from vcore in standby
-     - 0.053
-     - 0.047 to 0.612
+     - 0.054
+     - 0.048 to 0.744
      - <= 5 at tt
      - uA
    * - DC Vds and abs(Vgd) of any device in standby (M1)
@@ -424,13 +477,13 @@ standby waits for en the same way.
      - <= 2.0
      - V
    * - Quiescent current 2.5 us after a wake at the held code
-     - 10.06
-     - 9.88 to 10.19
+     - 9.91
+     - 9.91 to 10.22
      - 9 to 11
      - mA
    * - Quiescent current after a calibration released in standby
-     - 10.10
-     - 9.93 to 10.24
+     - 9.91
+     - 9.91 to 10.24
      - 9 to 11
      - mA
    * - Wake time, drive keyed 1.9 us after en (ss_hot, ff_cold)
@@ -453,6 +506,8 @@ Rules for the radio:
 
 - iref and ibias must be on and settled when en rises; the benches switch
   them with en, so a reference block that starts later needs its own lead.
+- ibias must not drift with temperature or supply after the calibration. A
+  held setting moves about 2.5 % of Iq for each 1 % of ibias at ss_hot.
 - Drive must be off before en falls and may be keyed no earlier than 1.9 us
   after en rises, and only with done high. With 6 dBm applied in standby M1
   takes 2.49 V (ff_cold) and 2.43 V (ss_cold) across its gate and drain (``standby_drive``, ff_cold and
@@ -477,7 +532,7 @@ sets the bias, so the peaks moved by at most 0.02 V. In releases 0.4 and 0.5
 the worst peaks came in the first 12 ns of RF (at ff_cold in release 0.5, M3
 1.97 V there and 1.90 V in the last 20 periods; waveforms read at ss_hot and
 ff_cold, design review, release 0.5); the pa bench's waveforms were not read
-again on the release 0.6 sources. At a 2:1 load mismatch at tt the worst device reached 1.93 V
+again on the release 0.6 sources or since. At a 2:1 load mismatch at tt the worst device reached 1.93 V
 (M4, 40 + j30 ohm, ``make mismatch`` on the release 0.4 sources; not rerun).
 
 .. image:: img/stress_ff_cold.png
@@ -504,10 +559,11 @@ Limits not met
 --------------
 
 Every row of the specification is met at every locked corner, and so is
-every standby and wake row of the project's own. The margins are thin (0.10 dB
-of output at ss_hot, 43 mV of Vds at ff_cold), and the design's own targets of
-16.3 dBm and 1.9 V, and 2.0 V at the band edges at ff_cold (2.02 V at 2.7 GHz
-on the release 0.5 sources, not rerun), are not reached. The replica's copies
+every standby, wake and held-setting row of the project's own. The margins
+are thin (0.10 dB of output at ss_hot at the pa bench's steps, 0.02 dB on a
+held setting at 2 ps steps, 43 mV of Vds at ff_cold), and the design's own
+targets of 16.3 dBm and 1.9 V, and 2.0 V at the band edges at ff_cold (2.02 V
+at 2.7 GHz, a design run of ``pa`` on the same sources), are not reached. The replica's copies
 carry 0.9 % (ss_hot) and 1.1 % (ss_cold) less a finger than M1 in the kit's
 model, against the 0.5 % that the project holds at tt and ff_hot. Drive in
 standby, which this datasheet forbids, puts up to 2.49 V on M1. These are

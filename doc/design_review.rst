@@ -2523,7 +2523,7 @@ the bottom gate recharges the DC block in 1.45 to 1.84 us (stack current
 within 2 %, design runs of ``standby``); g1 is within 4 mV of its final value
 when the drive comes (0.807 V at ss_hot, 0.810 V at ff_cold). The turn-on peak
 at ff_cold, 1.98 V, is the same turn-on that binds the pa bench's stress
-(1.96 V there, at 4 ps steps against the wake bench's 8 ps).
+(1.96 V there; both benches ran the drive at the simulator's own steps).
 
 .. list-table::
    :header-rows: 1
@@ -2603,3 +2603,71 @@ and 1.97 V after it, against 1.96 V in the drive before standby; M1 and M2
 take less than before standby (1.72 to 1.77 and 1.74 to 1.86 V against 1.79
 and 1.83 V), as the low vb2 moves the share up the stack. At ss_hot no device
 passes 1.52 V. The drain d4 peaks at 7.11 V (ff_cold) and 5.23 V (ss_hot).
+
+Held setting
+============
+
+The setting found at start-up holds until the next reset, so the output and
+stress rows must also hold on a die that calibrated at another temperature or
+pad supply. The bias DAC's load changed for that. The changed plan, still
+without the sink, went to one fresh reviewer who saw only the specification
+and the plan, and its one finding is the second case of H1. The plan with the
+sink went to a second fresh reviewer, by hand calculation only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - H1
+     - Setting carried from -40 to 85 C: 15.88 dBm at ss_hot. From 3.6 to
+       3.0 V alone: 15.98 dBm.
+     - high
+     - Diode near M1's density, a shunt across it, a sink gated from vb2.
+     - ``held_setting`` at ss_hot and ff_cold, figures below.
+
+What held up in the first review (DC sweeps of the stack on the new load at ss, tt
+and ff with each resistor corner, -40, 27 and 85 C and 3.0, 3.3 and 3.6 V, and
+short transients of the real cell): every case lands 23 or more codes from
+either end of the range with the LSB at 4.3 to 6.1 % of Iq, the trial settles
+through about 1.8 kohm in well under a nanosecond, full scale leaves about
+0.65 V across a unit cell and its switch at ss, -40 C and a 1.62 V core rail,
+the core rail moves a held setting by 0.7 to 1.2 %, and the change adds no
+standby current path.
+
+The second review found that a held setting also follows ibias, by about
+2.5 % of Iq for each 1 % of ibias at ss_hot, since the shunt takes most of the
+code's current; the datasheet now requires ibias not to drift after the
+calibration, and no bench moves it. It checked by hand the code range at the
+crossings (at least 15 codes from either end), the sink's operating point (in
+triode, 5 to 12 uA), the pad supply step on a held setting (-2 to +3 % of Iq),
+40 MHz ripple reaching vb1 through the sink (about 0.1 % of Iq for 10 mV on
+vb2), standby (no new path) and the wake (the mirror gate line grows from 77
+to 93 unit gates and still settles before the drive is keyed at 1.9 us).
+
+Figures from CI's run of commit dac4c86 (SIGNOFF PASS, 20 min 2 s on 8
+cores), ``held_setting`` at a 2 ps maximum step and 400 ns of drive:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Calibrated at
+     - ss_hot: setting, Iq, output
+     - ff_cold: setting, Iq, Vds, abs(Vgd)
+   * - Far temperature, corner's pad supply
+     - 35.5 LSB, 10.66 mA, 16.07 dBm
+     - 21.5 LSB, 8.85 mA, 1.95 V, 1.74 V
+   * - Far temperature and far pad supply
+     - 35.5 LSB, 10.66 mA, 16.07 dBm
+     - 22.5 LSB, 9.45 mA, 1.95 V, 1.73 V
+   * - Corner's temperature, far pad supply
+     - 33.5 LSB, 9.82 mA, 16.02 dBm
+     - 23.5 LSB, 10.06 mA, 1.95 V, 1.73 V
+
+The pa bench's own rows moved by at most 0.01 dB and 0.01 V against release
+0.6, the uncalibrated spread at tt rose from 2.03 to 3.12 % (not separated
+further; calibrated it is 1.09 %), and the wake stays at 1.95 us.

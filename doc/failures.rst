@@ -545,4 +545,8 @@ trains are gone and the benches say which steps they take. At those steps the
 pa bench reads the output at ss_hot about 0.07 dB above a run at 2 ps steps
 (16.08 against 16.01 dBm on the same setting). The held-setting bench runs
 at a fixed 2 ps maximum step, where halving the step moved the output by
-0.005 dB.
+0.005 dB (15.907 against 15.902 dBm at ss_hot on the release 0.6 DAC, 250 ns
+of drive). Halving it once more, to 0.5 ps, raised the output by 0.12 dB
+(16.020 dBm) with trapezoidal and Gear integration alike, while vb2 drifted
+upward under the drive 2.4 times as fast as at 1 ps; this was not explained,
+and the 2 ps figure is the lower of the two.

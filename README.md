@@ -8,7 +8,9 @@ between the devices in the same way at either capacitor corner. The board's outp
 the stack as continuous class-F (second harmonic reactive, third open). At start-up six 1:50
 replicas of the two lower devices, a StrongARM latch and a 6-bit successive-approximation search,
 run once on each replica, set the bottom-gate bias to the mean of the six codes, so the
-quiescent current is 10 mA at any corner. With en low the macro stands by on a few
+quiescent current is 10 mA at any corner, at the temperature and pad supply where it
+calibrated. The setting is then held, and the bias DAC's load keeps its current near 10 mA
+as the die's temperature and the pad supply move. With en low the macro stands by on a few
 microamps and keeps its setting; it is back at full output within 2 us of en rising.
 
 ```
@@ -34,6 +36,13 @@ microamps and keeps its setting; it is back at full output within 2 us of en ris
 
 ## Results
 
+The setting found at start-up holds until the next reset, so the output and stress rows also
+run on settings calibrated at the far end of the temperature range, of the pad supply range,
+or of both (`held_setting`, at a 2 ps maximum step). The bias DAC's diode is a 1:100 copy of
+M1 at about M1's own density under a short level shift, with a res_high_po shunt across it
+that takes more of the code's current when cold and a long nfet gated from vb2 that takes
+more when the pad supply is high, so a held setting idles at 8.85 to 10.66 mA across those
+cases at ss_hot and ff_cold, against 7.86 to 8.24 mA at ss_hot with the release 0.6 DAC.
 Release 0.6 adds standby. With en low the stack's bottom gate and vb1 go to vss, the bias
 DAC's gate line is held at vcore so that no cell conducts, the latch's clock is gated off
 and the bench switches the references off; the gate bias divider, now 496 kohm, stays on
@@ -46,7 +55,8 @@ copies behind dummy fingers, one search on each with the latch inputs exchanged 
 alternate searches, the mean applied to a quarter LSB, the DAC cut from the gate feed
 during the searches, and reset taken through a synchroniser.
 The figures come from `signoff run signoff/napstak.toml` in `.ci/run` on a fresh clone of the
-release 0.6 sources (commit 28bb787, 2026-12-21, the run behind the datasheet), through the bench
+release 0.6 sources with the held-setting DAC (commit dac4c86, 2026-12-22, the run behind the
+datasheet), through the bench
 named in each row. The limits are the specification's, or the project's own where the row says so.
 The Source column says what was simulated: "extracted" is the macro with pa_stack and replica
 extracted from their layouts (capacitance only) and the bias DAC, gate bias divider, copy
@@ -55,37 +65,39 @@ runs; "logic" is the RTL or its layout.
 
 | Figure | Limit | tt | Worst other corner | Bench | Source |
 |---|---|---|---|---|---|
-| Output power at 2.45 GHz | at least 16 dBm | 18.02 dBm | 16.10 dBm at ss_hot | pa | extracted |
+| Output power at 2.45 GHz | at least 16 dBm | 18.00 dBm | 16.10 dBm at ss_hot | pa | extracted |
 | Drain efficiency at 2.45 GHz | at least 30 % | 44.4 % | 37.8 % at ss_hot | pa | extracted |
-| Output power at 2.2 and 2.7 GHz | at least 15 dBm | 17.98, 17.26 dBm | tt only | pa | extracted |
-| Drain efficiency at 2.2 and 2.7 GHz | at least 25 % | 44.8, 37.9 % | tt only | pa | extracted |
+| Output power at 2.2 and 2.7 GHz | at least 15 dBm | 17.96, 17.24 dBm | tt only | pa | extracted |
+| Drain efficiency at 2.2 and 2.7 GHz | at least 25 % | 44.7, 37.9 % | tt only | pa | extracted |
 | Peak Vds of any device | at most 2.0 V | 1.70 V (M4) | 1.96 V (M3) at ff_cold | pa | extracted |
 | Peak Vgd of any device | at most 2.0 V | 1.53 V (M1) | 1.78 V (M1) at ff_hot | pa | extracted |
-| Supply power, vpa and vcore | at most 240 mW | 143.5 mW | tt only | pa | extracted |
-| Output of the calibrated macro at tt | at least 16 dBm | 18.02 dBm | tt only | pa | extracted |
+| Supply power, vpa and vcore | at most 240 mW | 143.1 mW | tt only | pa | extracted |
+| Output of the calibrated macro at tt | at least 16 dBm | 18.00 dBm | tt only | pa | extracted |
 | Least well reverse bias | at least 0 V | 0.143 V | 0.111 V at ff_cold | pa | extracted |
-| Power change over the last 100 ns | at most 0.1 dB | 0.024 dB | 0.031 dB at ss_hot | pa | extracted |
-| Quiescent current, calibrated | 9 to 11 mA | 10.10 mA | 9.92 to 10.23 mA | cal | extracted |
-| Same, 20 mismatch samples | 9 to 11 mA | 9.83 to 10.22 mA | tt only | cal | extracted |
-| Quiescent current at the reset code | printed | 11.63 mA | 8.60 to 16.63 mA | cal | extracted |
-| Spread before calibration, sigma/mean of 20 samples | printed | 2.03 % | tt only | cal | extracted |
+| Power change over the last 100 ns | at most 0.1 dB | 0.020 dB | 0.029 dB at ss_hot | pa | extracted |
+| Quiescent current, calibrated | 9 to 11 mA | 9.91 mA | 9.91 to 10.24 mA | cal | extracted |
+| Same, 20 mismatch samples | 9 to 11 mA | 9.80 to 10.24 mA | tt only | cal | extracted |
+| Quiescent current at the reset code | printed | 12.39 mA | 9.38 to 15.63 mA | cal | extracted |
+| Spread before calibration, sigma/mean of 20 samples | printed | 3.12 % | tt only | cal | extracted |
 | Spur from 20 mV, 40 MHz ripple | at most -40 dBc | -52.3 dBc | tt only | ripple | extracted |
-| Model against the macro, output at 6 dBm | at most 0.5 dB | 0.016 dB | tt only | model | model and extracted |
-| Two-tone output at -25 dBc IMD3 (stretch) | at least 11 dBm | 14.41 dBm | tt only | model | model |
-| Stability factor K, 0.1 to 10 GHz (stretch) | above 1 | 3.21 | 2.02 at ss_cold | kfactor | extracted |
+| Model against the macro, output at 6 dBm | at most 0.5 dB | 0.039 dB | tt only | model | model and extracted |
+| Two-tone output at -25 dBc IMD3 (stretch) | at least 11 dBm | 14.27 dBm | tt only | model | model |
+| Stability factor K, 0.1 to 10 GHz (stretch) | above 1 | 3.30 | 2.00 at ss_cold | kfactor | extracted |
 | Worst S11, 2.2 to 2.7 GHz (project's own) | at most -10 dB | -13.1 dB | -12.2 dB at ss_hot | kfactor | extracted |
 | Gate capacitor oxide, peak (project's own) | at most 2.0 V | 1.75 V | 1.98 V at ff_cold | pa | extracted |
 | Gate capacitor, least gate-to-bulk (stretch) | at least 0.9 V | 0.95 V | 0.91 V at ss_hot | pa | extracted |
 | Worst replica copy a finger against M1, stress model (project's own) | at most 0.5 % | 0.41 % | 0.31 % at ff_hot | finger_stress | extracted |
 | Same, every corner (stretch) | at most 0.5 % | 0.41 % | 1.10 % at ss_cold (missed) | finger_stress | extracted |
 | Current from vpa in standby (project's own; stretch at the other corners) | at most 10 uA | 7.38 uA | 8.85 uA at ff_hot | standby | extracted |
-| Current from vcore in standby (same) | at most 5 uA | 0.053 uA | 0.61 uA at ff_hot | standby | extracted |
+| Current from vcore in standby (same) | at most 5 uA | 0.054 uA | 0.74 uA at ff_hot | standby | extracted |
 | DC Vds and abs(Vgd) of any device in standby (project's own) | at most 2.0 V | 1.76 V (M1) | 1.96 V (M1) at ff_hot | standby | extracted |
-| Quiescent current 2.5 us after a wake at the held code (project's own) | 9 to 11 mA | 10.06 mA | 9.88 to 10.19 mA | standby | extracted |
-| Quiescent current after a calibration released in standby (project's own) | 9 to 11 mA | 10.10 mA | 9.93 to 10.24 mA | standby | extracted |
+| Quiescent current 2.5 us after a wake at the held code (project's own) | 9 to 11 mA | 9.91 mA | 9.91 to 10.22 mA | standby | extracted |
+| Quiescent current after a calibration released in standby (project's own) | 9 to 11 mA | 9.91 mA | 9.91 to 10.24 mA | standby | extracted |
 | Wake time, output within 0.5 dB, drive keyed 1.9 us after en (project's own) | at most 2 us | ss_hot and ff_cold only | 1.95 us at ss_hot and at ff_cold | wake | extracted |
 | Peak Vds and abs(Vgd) with the drive keyed 1.9 us after en (project's own) | at most 2.0 V | ss_hot and ff_cold only | 1.98 V (Vds) and 1.67 V (Vgd) at ff_cold | wake | extracted |
 | Peak abs(Vgd) with 6 dBm in standby, forbidden (stretch) | at most 2.0 V | ff_cold and ss_cold only | 2.49 V at ff_cold (missed) | standby_drive | extracted |
+| Output on a setting calibrated at the far temperature or pad supply (project's own) | at least 16 dBm | ss_hot and ff_cold only | 16.02 dBm at ss_hot | held_setting | extracted |
+| Peak Vds and abs(Vgd) on such a setting (project's own) | at most 2.0 V | ss_hot and ff_cold only | 1.95 V (Vds) and 1.74 V (Vgd) at ff_cold | held_setting | extracted |
 | Failures of the logic's testbench | 0 | 0 | no corner | logic | logic, Verilator |
 | Outputs unknown after reset | 0 | 0 | no corner | logic_reset | logic, Icarus |
 | DRC and routing violations of the logic's layout | 0 | 0 | no corner | flow | logic, OpenROAD |
@@ -104,7 +116,10 @@ trial's vb1 lies within 0.05 LSB of its settled value at the latch edge at the f
 
 The binding rows hold at every locked corner with thin margins: 0.10 dB of output at ss_hot (0.21
 dB in release 0.5; the 33 pF DC block and the divider cost about 0.1 dB there) and 43 mV of Vds
-at ff_cold. The plan's own margins (16.3 dBm, 1.9 V with the four shares within
+at ff_cold. The pa bench drives the stack at the simulator's own steps, about 6 ps at ss_hot,
+where it reads about 0.07 dB above a run at 2 ps steps on the same setting (16.01 dBm, a design
+run of the held-setting deck); on a held setting at 2 ps steps the output's least margin is
+0.02 dB (16.02 dBm). The plan's own margins (16.3 dBm, 1.9 V with the four shares within
 10 %) are not reached. With the capacitor corner taken out of the sharing, ss_hot output still
 trades against stress at 3.6 V, and a stack that saturates at ss_hot swings about 3.8 V at its
 drain at 3.6 V, which is about 1.95 V a device even when shared perfectly (design review,
@@ -114,7 +129,7 @@ at the slow corners.
 The model holds the stack at fixed codes in its own runs (a transient whose drive rises 20 dB in
 400 ns, then a code step and a supply step at 6 dBm, and a DC and AC sweep over the 64 codes) and
 never runs the calibration loop. Its output at 6 dBm and 10 mA is compared with the macro's own pa
-run at the same corner, calibration and logic included. The bench reports the IMD3 hump 0.003 dB
+run at the same corner, calibration and logic included. The bench reports the IMD3 hump 0.191 dB
 below -25 dBc, but that margin is the spacing of its drive grid, not the hump's height (design
 review, R27); the model's repair comes with release 0.9. The flow takes sar_cal through the stock
 OpenROAD flow on sky130hd at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries
@@ -138,9 +153,9 @@ runs the macro at tt into a 2:1 load at four phases; `make cal300` calibrates 30
 samples at tt and `make cal100_ff_hot` 100 at ff_hot; `make terms` measures each term of the
 calibration budget on its own. On the release 0.5 sources every bench of `make crossings`
 finished at all 31 cases and no row missed there (worst 16.21 dBm, 1.97 V, 9.76 to 10.31 mA, every
-trial within 0.048 LSB). None of these design runs was repeated on the release 0.6 sources, whose
-standby and wake benches ran at the five locked corners only, and the crossings' worst output
-will have moved with the ss_hot corner's 0.1 dB. The design review (doc/design_review.rst) gives
+trial within 0.048 LSB). None of these design runs was repeated on the release 0.6 sources or
+since, and the standby, wake and held-setting benches ran at the locked corners only, so the
+crossings' worst output will have moved with the ss_hot corner's 0.1 dB and the new DAC load. The design review (doc/design_review.rst) gives
 the crossings table, the load-mismatch table, the comparison of gate capacitor candidates and
 the runs behind every fix.
 
@@ -167,32 +182,33 @@ prints the table (layout/node_caps.py). signoff refuses the kit's deep n-well di
 netlist, so layout/junctions.py sets each junction's capacitance to the kit's diode at its bias
 instead, with the drawn area and perimeter; the pending list keeps a 'tool:' row for it.
 
-CPU time of one ngspice run, from the start and end of its run folder in CI's run of the
-release 0.6 sources (so with the other runs sharing the machine), and for the model as its
-own bench prints it (cpu_s, its three decks side by side):
+Wall time of one run, from the first and last file of its run folder in CI's run of commit
+dac4c86 (so with the other runs sharing the machine), and for the model as its own bench prints
+it (cpu_s, its three decks side by side):
 
 | Bench | Run time, CI (s) | Runs in CI |
 |---|---|---|
-| pa | 255 to 344 | 7 |
-| cal | 63 to 73 (20 more mismatch samples) | 25 |
-| ripple | 438 | 1 |
-| kfactor | 172 to 219 | 5 |
-| standby | 42 to 69 | 5 |
-| wake | 215 to 251 | 2 |
-| standby_drive | 66 to 74 | 2 |
-| model (cpu_s over its three decks) | 744 | 1 |
+| pa | 115 to 137 | 7 |
+| cal | 20 to 27 (20 of them mismatch samples) | 25 |
+| ripple | 199 | 1 |
+| kfactor | 58 to 91 | 5 |
+| standby | 28 to 42 | 5 |
+| wake | 106 to 113 | 2 |
+| standby_drive | 39 to 40 | 2 |
+| held_setting (three calibrations and three 2 ps drives, two at a time) | 651 to 659 | 2 |
+| model (cpu_s over its three decks) | 300 | 1 |
 
 Every calibrating run pays six searches and a hold of twelve clocks, 12.75 us at the 4 MHz
 clock after the reset's release. The wake and standby-drive benches run RF only in short
 windows, and the model's drive ramp runs at steps of at most 8 ps (design review, release
 0.6).
 
-`.ci/run` took 24 minutes 56 s of wall time on 8 cores in a fresh clone of the release 0.6
-sources (commit 28bb787) with an empty HOME, and ended in SIGNOFF PASS for all three
-configurations. The macro's rows took 1,074 s and its five planted faults 311 s; the drawn
-blocks' configurations ran beside it on one core each (the stack's rows 1,108 s, the replica's
-144 s). Two earlier runs of the release 0.6 circuits took 36 min 44 s and 30 min 18 s (Design
-failures, "A sign-off run over its 30 minutes").
+`.ci/run` took 20 minutes 2 s of wall time on 8 cores in a fresh clone of commit dac4c86 with
+an empty HOME, and ended in SIGNOFF PASS for all three configurations. The macro's rows took
+970 s and its five planted faults 179 s; the drawn blocks' configurations ran beside it on one
+core each (the stack's rows 494 s, the replica's 68 s). Runs of the release 0.6 sources took 25 to
+37 minutes on other hosts (Design failures, "A sign-off run over its 30 minutes"), and the
+held-setting bench, which starts first, now sets the macro's critical path.
 
 ## Use
 
@@ -232,14 +248,15 @@ dropped a change").
 | `rtl/` | calibration logic in SystemVerilog and its d_cosim shell |
 | `model/` | Python model of the amplifier, its block decks and its bench |
 | `flow/` | OpenROAD flow script, configuration and constraints of the logic |
-| `benches/` | the decks behind the rows (pa, cal, ripple, kfactor, standby, wake, standby_drive) and the crossings configuration |
+| `benches/` | the decks behind the rows (pa, cal, ripple, kfactor, standby, wake, standby_drive, and held_setting's script with its two decks) and the crossings configuration |
 | `benches/logic/` | the logic's testbench and reset test |
-| `benches/board/` | input match, output network and bench sources |
+| `benches/board/` | input match, output network, bench sources and the RF figures shared by the driving decks |
 | `benches/blocks/` | block benches for design and the design review's tests |
 | `signoff/` | sign-off configurations of the macro and the two drawn blocks, the locked limits and the pending list |
 | `layout/` | Magic scripts of the drawn blocks, the merged extraction with its stress step, node comparison and junction step, and the image renderer |
 | `tests/faults/` | planted faults, each a patch that signoff applies to a copy |
 | `tests/model/` | tests of the model's fit, two-tone and simulator outputs |
+| `tests/benches/` | tests of the held-setting bench's conditions, bits and worst case |
 | `tests/layout/` | tests of the extraction's stress step, node comparison and junction step |
 | `tests/cases/` | small netlists those tests read |
 | `doc/` | datasheet and its plot script, design review, design failures, attempts and images |
