@@ -125,10 +125,11 @@ Operating conditions
 The input match and the output network are board parts, modelled as lumped
 networks with inductor Q of 15 and 30 (benches/board). The input match holds a
 383 ohm shunt at the gate side of its 33 pF DC block and a trap at 4.9 GHz,
-which give S11 of -12.2 dB or better from 2.2 to 2.7 GHz at every corner. The
-macro must see no RF while it calibrates, and the RF may start 3 us after done
-rises, when the bottom gate has followed the final setting into the match's
-DC block. A larger DC block slows the wake (100 pF: 3.2 us at tt).
+which give a small-signal S11, at the calibrated bias, of -12.2 dB or better
+from 2.2 to 2.7 GHz at every corner. Under the 6 dBm drive the match is poorer
+at the low band edge. The macro must see no RF while it calibrates, and the
+RF may start 3 us after done rises, when the bottom gate has followed the
+final setting into the match's DC block. A larger DC block slows the wake (100 pF: 3.2 us at tt).
 
 Electrical characteristics
 --------------------------
@@ -226,7 +227,7 @@ figures are at 6 dBm available and 2.45 GHz.
      - 30.5
      -
      - LSB
-   * - Worst S11, 2.2 to 2.7 GHz
+   * - Worst small-signal S11 at the calibrated bias, 2.2 to 2.7 GHz
      - -13.1
      - -13.2
      - -12.2
@@ -260,7 +261,8 @@ At tt we also measured:
 
 - Output power 17.96 and 17.24 dBm at 2.2 and 2.7 GHz, with drain efficiency 44.7 and 37.9 %
   (limits 15 dBm and 25 %).
-- S11 of -13.1, -16.5 and -16.5 dB at 2.2, 2.45 and 2.7 GHz.
+- Small-signal S11 at the calibrated bias of -13.1, -16.5 and -16.5 dB at 2.2,
+  2.45 and 2.7 GHz.
 - Spur from 20 mV of 40 MHz ripple on vpa: -52.3 dBc (limit -40 dBc).
 - Calibrated quiescent current over 20 mismatch samples: 9.80 to 10.24 mA, 1.09 % sigma over mean. Before
   calibration the same samples spread 3.12 %. Over 300 samples at tt
@@ -518,6 +520,10 @@ Rules for the radio:
 - vcore must be present whenever vpa is, and a reset is needed after vcore
   returns. vpa must be settled 10 us before the reset's release, since the
   divider's taps settle with time constants near a microsecond.
+- vpa must take at least 10 us to rise from 0 V, because the lower taps lag a
+  faster ramp and M3 and the gate capacitors then see more than 2.0 V.
+- en must be low before vpa is removed, because with en high the wells of M3
+  and M4 are pulled below vss as vpa falls.
 
 Device stress
 -------------

@@ -83,7 +83,7 @@ runs; "logic" is the RTL or its layout.
 | Model against the macro, output at 6 dBm | at most 0.5 dB | 0.039 dB | tt only | model | model and extracted |
 | Two-tone output at -25 dBc IMD3 (stretch) | at least 11 dBm | 14.27 dBm | tt only | model | model |
 | Stability factor K, 0.1 to 10 GHz (stretch) | above 1 | 3.30 | 2.00 at ss_cold | kfactor | extracted |
-| Worst S11, 2.2 to 2.7 GHz (project's own) | at most -10 dB | -13.1 dB | -12.2 dB at ss_hot | kfactor | extracted |
+| Worst small-signal S11 at the calibrated bias, 2.2 to 2.7 GHz (project's own) | at most -10 dB | -13.1 dB | -12.2 dB at ss_hot | kfactor | extracted |
 | Gate capacitor oxide, peak (project's own) | at most 2.0 V | 1.75 V | 1.98 V at ff_cold | pa | extracted |
 | Gate capacitor, least gate-to-bulk (stretch) | at least 0.9 V | 0.95 V | 0.91 V at ss_hot | pa | extracted |
 | Worst replica copy a finger against M1, stress model (project's own) | at most 0.5 % | 0.41 % | 0.31 % at ff_hot | finger_stress | extracted |
